@@ -1,0 +1,36 @@
+* supplies: the macro and its reference leg on vdd, bench-side parts on bench_vdd
+vdd vdd 0 {vdd}
+vbench bench_vdd 0 {vdd}
+
+* clock source, 50 ohm per side, 60 ps edges, 400 mVppd; a sine of the same amplitude replaces it when sine_amp is set
+.param clock_cm={vdd-0.3} clock_amp=0.1 sine_amp=0
+vclockp clock_src_p 0 dc {clock_cm} ac 0.5 pulse({clock_cm-clock_amp} {clock_cm+clock_amp} 0 60p 60p {0.5/freq-60p} {1/freq})
+vclockn clock_src_n 0 dc {clock_cm} ac 0.5 180 pulse({clock_cm+clock_amp} {clock_cm-clock_amp} 0 60p 60p {0.5/freq-60p} {1/freq})
+vsinep clock_sine_p clock_src_p sin(0 {sine_amp} {freq})
+vsinen clock_sine_n clock_src_n sin(0 {-sine_amp} {freq})
+rclockp clock_sine_p clk_p 50
+rclockn clock_sine_n clk_n 50
+
+* iref from the chip's pfet mirror; only the output leg is on vdd
+iref_ref ref_gate 0 50u
+xref_diode ref_gate ref_gate bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_out iref ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tuning word, set by the search
+.param tune_b0=0 tune_b1=0 tune_b2=0 tune_b3=0
+vtune0 t0 0 dc {vdd*tune_b0}
+vtune1 t1 0 dc {vdd*tune_b1}
+vtune2 t2 0 dc {vdd*tune_b2}
+vtune3 t3 0 dc {vdd*tune_b3}
+
+* lane latch, clocked by the macro, holding a static data level
+.include cml_latch.spice
+vdatap data_p 0 {vdd-0.2}
+vdatan data_n 0 {vdd-0.4}
+xlatch data_p data_n out_p out_n latch_p latch_n bench_vdd 0 cml_latch
+cwirep out_p 0 20f
+cwiren out_n 0 20f
+
+.csparam supply={vdd}
+.csparam freq_hz={freq}
+.csparam mismatch_on={MC_MM_SWITCH}

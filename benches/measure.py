@@ -1,0 +1,297 @@
+"""Figures of the phase rotator benches, from the waveforms that each deck writes.
+
+Usage: python3 benches/measure.py BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. The clock frequency comes from $SIGNOFF_FREQ. Every figure is
+printed as `name = number`. A missing file, column or segment raises, so the run fails.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(words)} fields, header has {len(header)}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    if not header or len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def column(table, name):
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"no column {name}; have {', '.join(table)}")
+    return table[key]
+
+
+def frequency():
+    text = os.environ.get("SIGNOFF_FREQ")
+    if text is None:
+        raise MeasureError("SIGNOFF_FREQ is not set")
+    value = float(text)
+    if not 1e8 < value < 1e10:
+        raise MeasureError(f"clock frequency {value} Hz is out of range")
+    return value
+
+
+# single-bin dft
+
+def phasor(time, signal, freq, stop, cycles):
+    """Complex amplitude A*exp(j*phi) of A*cos(2*pi*freq*t + phi) over whole cycles ending at stop."""
+    period = 1.0 / freq
+    start = stop - cycles * period
+    if cycles < 1 or start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    points = 64 * cycles
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    samples = np.interp(grid, time, signal)
+    return 2.0 / points * np.sum(samples * np.exp(-2j * np.pi * freq * grid))
+
+
+def phase_deg(value):
+    return math.degrees(np.angle(value))
+
+
+def wrap_deg(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def level_db(value):
+    return 20.0 * math.log10(abs(value))
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to take the worst of")
+    return max(values, key=abs)
+
+
+def quadrature_error_deg(i, q):
+    """Phase of Q after I, less 90 degrees (Q leads I)."""
+    return wrap_deg(phase_deg(q) - phase_deg(i) - 90.0)
+
+
+def amplitude_mismatch_db(i, q):
+    return level_db(q) - level_db(i)
+
+
+# codes
+
+def code_weights(bits):
+    """(I, Q) weights of a code given as ten logic levels c9..c0."""
+    if len(bits) != 10:
+        raise MeasureError(f"a code has ten bits, not {len(bits)}")
+    i = (bits[1] << 3) | (bits[2] << 2) | (bits[3] << 1) | bits[4]
+    q = (bits[6] << 3) | (bits[7] << 2) | (bits[8] << 1) | bits[9]
+    return (-i if bits[0] else i, -q if bits[5] else q)
+
+
+def code_angle_deg(weights):
+    return math.degrees(math.atan2(weights[1], weights[0]))
+
+
+def code_segments(table, threshold):
+    """(start, stop, weights) for each stretch of time over which the code bits hold."""
+    time = column(table, "time")
+    levels = np.array([column(table, f"c{bit}") > threshold for bit in range(9, -1, -1)]).T
+    change = np.flatnonzero(np.any(levels[1:] != levels[:-1], axis=1)) + 1
+    bounds = [0, *change, len(time) - 1]
+    segments = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if last - first < 2:
+            continue
+        segments.append((time[first], time[last], code_weights([int(bit) for bit in levels[first]])))
+    return segments
+
+
+def code_phasors(table, name, freq, threshold, cycles=4, guard=0.1e-9):
+    """Output phasor at the end of each code segment, as {weights: phasor}."""
+    time, signal = column(table, "time"), column(table, name)
+    result = {}
+    for start, stop, weights in code_segments(table, threshold):
+        if stop - guard - start < (cycles + 2) / freq:
+            continue
+        result[weights] = phasor(time, signal, freq, stop - guard, cycles)
+    return result
+
+
+def code_phase_errors(phasors, reference=(15, 0)):
+    """Phase of each code after the reference, less the angle of its weights, in degrees."""
+    if reference not in phasors:
+        raise MeasureError(f"reference code {reference} was not measured")
+    base = phase_deg(phasors[reference]) - code_angle_deg(reference)
+    errors = {}
+    for weights, value in phasors.items():
+        if weights == (0, 0):
+            continue
+        errors[weights] = wrap_deg(phase_deg(value) - base - code_angle_deg(weights))
+    return errors
+
+
+# wake-up
+
+def crossing(time, signal, level, rising, after=0.0):
+    """First time after `after` that the signal passes level in the given direction."""
+    above = signal > level
+    edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising)) + 1
+    edges = edges[time[edges] > after]
+    if not len(edges):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g}")
+    k = edges[0]
+    return time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1])
+
+
+def settling_time(time, signal, freq, start, stop, final, degrees=5.0, decibels=1.0):
+    """End of the first one-cycle window after which every window up to stop lies within
+    the phase and amplitude tolerance of `final`."""
+    period = 1.0 / freq
+    step = period / 4
+    ends = np.arange(start + period, stop + 1e-15, step)
+    if len(ends) < 2:
+        raise MeasureError("the segment is shorter than two cycles")
+    inside = []
+    for end in ends:
+        value = phasor(time, signal, freq, end, 1)
+        good = abs(value) > 0 and abs(level_db(value) - level_db(final)) <= decibels \
+            and abs(wrap_deg(phase_deg(value) - phase_deg(final))) <= degrees
+        inside.append(good)
+    if not inside[-1]:
+        raise MeasureError("the output has not settled by the end of the segment")
+    last_bad = max((k for k, good in enumerate(inside) if not good), default=-1)
+    return ends[last_bad + 1]
+
+
+# benches
+
+def frontend(folder, freq):
+    table = read_table(os.path.join(folder, "frontend.txt"))
+    time = column(table, "time")
+    stop, cycles = time[-1], int(round(4e-9 * freq))
+    i = phasor(time, column(table, "vi"), freq, stop, cycles)
+    q = phasor(time, column(table, "vq"), freq, stop, cycles)
+    source = column(table, "vf")
+    fundamental = phasor(time, source, freq, stop, cycles)
+    third = phasor(time, source, 3 * freq, stop, 3 * cycles)
+    figures = {
+        "quadrature_error_deg": quadrature_error_deg(i, q),
+        "amplitude_mismatch_db": amplitude_mismatch_db(i, q),
+        "third_harmonic_dbc": level_db(third) - level_db(fundamental),
+        "i_level_mvppd": 2000 * abs(i),
+        "q_level_mvppd": 2000 * abs(q),
+    }
+    for name in ("tail_vsd_min", "follower_vsd_min"):
+        if name in table:
+            window = time > stop - cycles / freq
+            figures[name] = float(np.min(table[name][window]))
+    sine = os.path.join(folder, "sine.txt")
+    if os.path.exists(sine):
+        other = read_table(sine)
+        other_time = column(other, "time")
+        figures["quadrature_sine_deg"] = quadrature_error_deg(
+            phasor(other_time, column(other, "vi"), freq, other_time[-1], cycles),
+            phasor(other_time, column(other, "vq"), freq, other_time[-1], cycles))
+    return figures
+
+
+def codes(folder, freq, vdd):
+    table = read_table(os.path.join(folder, "codes.txt"))
+    figures = {}
+    for name, label in (("vout", "phase_error_deg"), ("vmod", "modulator_phase_error_deg")):
+        errors = code_phase_errors(code_phasors(table, name, freq, vdd / 2))
+        if len(errors) < 16:
+            raise MeasureError(f"{len(errors)} codes measured on {name}, 16 expected")
+        for (i, q), error in sorted(errors.items()):
+            if name == "vout":
+                figures[f"code_{'m' if i < 0 else ''}{abs(i)}_{'m' if q < 0 else ''}{abs(q)}_deg"] = error
+        figures[label] = abs(worst(errors.values()))
+    return figures
+
+
+def rotate(folder, freq, vdd):
+    table = read_table(os.path.join(folder, "rotate.txt"))
+    time, out = column(table, "time"), column(table, "vout")
+    released = crossing(time, column(table, "pd"), vdd / 2, rising=False)
+    ready = crossing(time, column(table, "ready"), vdd / 2, rising=True, after=released)
+    segments = code_segments(table, vdd / 2)
+    wake = [segment for segment in segments if segment[0] <= released < segment[1]]
+    if not wake:
+        raise MeasureError("no code segment holds the release of pd")
+    _, stop, _ = wake[0]
+    final = phasor(time, out, freq, stop - 0.1e-9, 4)
+    settled = settling_time(time, out, freq, released, stop - 0.1e-9, final)
+    errors = code_phase_errors(code_phasors(table, "vout", freq, vdd / 2))
+    if len(errors) < 8:
+        raise MeasureError(f"{len(errors)} codes measured after wake-up, 8 expected")
+    return {
+        "wake_ns": 1e9 * (settled - released),
+        "ready_ns": 1e9 * (ready - released),
+        "ready_to_settled_ns": 1e9 * (settled - ready),
+        "phase_error_deg": abs(worst(errors.values())),
+    }
+
+
+def swing(folder, freq):
+    table = read_table(os.path.join(folder, "swing.txt"))
+    time = column(table, "time")
+    value = phasor(time, column(table, "vout"), freq, time[-1], int(round(4e-9 * freq)))
+    return {"output_mvppd": 2000 * abs(value)}
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        raise MeasureError("usage: measure.py BENCH [FOLDER]")
+    bench = argv[1]
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"no run folder '{folder}'")
+    freq = frequency()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if bench == "frontend":
+        figures = frontend(folder, freq)
+    elif bench == "swing":
+        figures = swing(folder, freq)
+    elif bench in ("codes", "rotate"):
+        if not 1.0 < vdd < 2.5:
+            raise MeasureError("SIGNOFF_VDD is not set")
+        figures = (codes if bench == "codes" else rotate)(folder, freq, vdd)
+    else:
+        raise MeasureError(f"no bench named {bench}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,43 @@
+* the word whose |Q/I| at the amplifier outputs lies closest to one, on nominal devices
+* a mismatch run draws its sample again after the search, so the word is held for every sample
+if mismatch_on > 0.5
+  alterparam MC_MM_SWITCH = 0
+  reset
+end
+let best_word = 0
+let best_error = 1e9
+let word = 0
+while word < 16
+  let level0 = supply*(word - 2*floor(word/2))
+  let level1 = supply*(floor(word/2) - 2*floor(word/4))
+  let level2 = supply*(floor(word/4) - 2*floor(word/8))
+  let level3 = supply*floor(word/8)
+  alter @vtune0[dc] = $&level0
+  alter @vtune1[dc] = $&level1
+  alter @vtune2[dc] = $&level2
+  alter @vtune3[dc] = $&level3
+  ac lin 1 $&freq_hz $&freq_hz
+  let ratio = mag(v($tune_q_p) - v($tune_q_n))/mag(v($tune_i_p) - v($tune_i_n))
+  let error = abs(ln(ratio))
+  if error < best_error
+    let best_error = error
+    let best_word = word
+  end
+  destroy all
+  let word = word + 1
+end
+let tune_b0 = best_word - 2*floor(best_word/2)
+let tune_b1 = floor(best_word/2) - 2*floor(best_word/4)
+let tune_b2 = floor(best_word/4) - 2*floor(best_word/8)
+let tune_b3 = floor(best_word/8)
+alterparam tune_b0 = $&tune_b0
+alterparam tune_b1 = $&tune_b1
+alterparam tune_b2 = $&tune_b2
+alterparam tune_b3 = $&tune_b3
+if mismatch_on > 0.5
+  alterparam MC_MM_SWITCH = 1
+end
+reset
+let tune_word = best_word
+let tune_residue_db = 20*best_error/ln(10)
+print tune_word tune_residue_db

@@ -1,0 +1,25 @@
+.subckt clock_receiver clk_p clk_n outp outn ib vdd vss
+
+* input coupling, 1.5 pF so the pair's gate capacitance takes under a fifth
+xc_inp clk_p gate_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc_inn clk_n gate_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* 10 kohm gate return to vss
+xr_gate_p gate_p vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+xr_gate_n gate_n vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+
+* local diode, 100 uA
+xm_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* tail 2 mA, 20:1 from the diode
+xm_tail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+* wire estimate
+c_tail tail vss 5f
+
+* input pair, wide for gain at 1 mA a side
+xm_in_p outn gate_p tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+xm_in_n outp gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+
+* 300 ohm loads, 0.3 V common mode at 1 mA
+xr_load_p outp vss vss sky130_fd_pr__res_high_po w=5.73 l=4.1
+xr_load_n outn vss vss sky130_fd_pr__res_high_po w=5.73 l=4.1
+
+.ends clock_receiver

@@ -1,0 +1,23 @@
+.subckt polyphase_filter inp inn ip in qp qn t3 t2 t1 t0 vss
+
+* common mode of the inputs
+xr_cm_p inp vcm vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+xr_cm_n inn vcm vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+* decoupling, 2 pF
+xc_cm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* I path, RC low-pass
+xb_i_p inp ip t3 t2 t1 t0 vss tuning_bank scale=1
+xb_i_n inn in t3 t2 t1 t0 vss tuning_bank scale=1
+* 0.5 pF
+xc_i_p ip vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc_i_n in vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* Q path, CR high-pass, switches on the vcm side
+* 0.5 pF
+xc_q_p inp qp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc_q_n inn qn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xb_q_p vcm qp t3 t2 t1 t0 vss tuning_bank scale=1
+xb_q_n vcm qn t3 t2 t1 t0 vss tuning_bank scale=1
+
+.ends polyphase_filter

@@ -1,0 +1,175 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+FREQ = 1.0e9
+STEP = 5e-12
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def bits_of(weights):
+    i, q = weights
+    bits = [int(i < 0), *[(abs(i) >> k) & 1 for k in (3, 2, 1, 0)],
+            int(q < 0), *[(abs(q) >> k) & 1 for k in (3, 2, 1, 0)]]
+    return bits
+
+
+def code_waveforms(codes, segment, errors, vdd=1.8, freq=FREQ, amplitude=0.2):
+    """An output whose phase follows each code's angle plus a chosen error, codes held in turn."""
+    time = np.arange(0, segment * len(codes), STEP)
+    index = np.minimum((time // segment).astype(int), len(codes) - 1)
+    phase = np.array([math.radians(measure.code_angle_deg(codes[k]) + errors.get(codes[k], 0.0)) for k in index])
+    columns = {"time": time, "vout": amplitude * np.cos(2 * np.pi * freq * time + phase + 0.7)}
+    columns["vmod"] = columns["vout"].copy()
+    levels = np.array([bits_of(codes[k]) for k in index])
+    for position, bit in enumerate(range(9, -1, -1)):
+        columns[f"c{bit}"] = vdd * levels[:, position]
+    return columns
+
+
+SIXTEEN = [(15, 0), (13, 8), (8, 13), (0, 15), (-8, 13), (-13, 8), (-15, 0), (-13, -8),
+           (-8, -13), (0, -15), (8, -13), (13, -8), (1, 0), (0, 1), (1, 1), (-1, -1)]
+
+
+def test_phasor_known_amplitude_and_phase():
+    time = np.arange(0, 10e-9, STEP)
+    value = measure.phasor(time, 0.3 * np.cos(2 * np.pi * FREQ * time + math.radians(40)), FREQ, 9e-9, 4)
+    assert abs(abs(value) - 0.3) < 1e-3
+    assert abs(measure.phase_deg(value) - 40) < 0.2
+
+
+def test_phasor_rejects_window_outside_waveform():
+    time = np.arange(0, 3e-9, STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.phasor(time, np.cos(2 * np.pi * FREQ * time), FREQ, 3e-9, 4)
+
+
+def test_quadrature_sign_and_swap():
+    time = np.arange(0, 6e-9, STEP)
+    i = measure.phasor(time, np.cos(2 * np.pi * FREQ * time), FREQ, 5.9e-9, 4)
+    lead = measure.phasor(time, np.cos(2 * np.pi * FREQ * time + math.radians(93)), FREQ, 5.9e-9, 4)
+    lag = measure.phasor(time, np.cos(2 * np.pi * FREQ * time - math.radians(90)), FREQ, 5.9e-9, 4)
+    assert abs(measure.quadrature_error_deg(i, lead) - 3) < 0.2
+    assert abs(abs(measure.quadrature_error_deg(i, lag)) - 180) < 0.2
+
+
+def test_amplitude_mismatch_both_orders():
+    assert abs(measure.amplitude_mismatch_db(1.0, 2.0) - 6.0206) < 1e-3
+    assert abs(measure.amplitude_mismatch_db(2.0, 1.0) + 6.0206) < 1e-3
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([1.0, -3.0, 2.0]) == -3.0
+    assert measure.worst([-1.0, 3.0, -2.0]) == 3.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+def test_code_weights_sign_and_bit_order():
+    assert measure.code_weights(bits_of((-5, 10))) == (-5, 10)
+    assert measure.code_weights([0, 1, 0, 0, 0, 1, 0, 0, 0, 1]) == (8, -1)
+    with pytest.raises(measure.MeasureError):
+        measure.code_weights([0, 1])
+
+
+def test_codes_bench_finds_the_planted_error(tmp_path):
+    write_table(tmp_path / "codes.txt", code_waveforms(SIXTEEN, 10e-9, {(13, 8): 2.5, (1, 0): -1.5}))
+    figures = measure.codes(str(tmp_path), FREQ, 1.8)
+    assert abs(figures["phase_error_deg"] - 2.5) < 0.2
+    assert abs(figures["code_13_8_deg"] - 2.5) < 0.2
+    assert abs(figures["code_1_0_deg"] + 1.5) < 0.2
+    assert abs(figures["code_m13_m8_deg"]) < 0.2
+
+
+def test_codes_bench_larger_error_of_other_sign_wins(tmp_path):
+    write_table(tmp_path / "codes.txt", code_waveforms(SIXTEEN, 10e-9, {(13, 8): 2.5, (1, 0): -3.5}))
+    assert abs(measure.codes(str(tmp_path), FREQ, 1.8)["phase_error_deg"] - 3.5) < 0.2
+
+
+def test_codes_bench_needs_every_code(tmp_path):
+    write_table(tmp_path / "codes.txt", code_waveforms(SIXTEEN[:10], 10e-9, {}))
+    with pytest.raises(measure.MeasureError):
+        measure.codes(str(tmp_path), FREQ, 1.8)
+
+
+def test_settling_time_of_a_growing_output():
+    time = np.arange(0, 100e-9, STEP)
+    envelope = np.where(time < 20e-9, 0.0, 1 - np.exp(-(time - 20e-9) / 5e-9))
+    signal = envelope * np.cos(2 * np.pi * FREQ * time)
+    final = measure.phasor(time, signal, FREQ, 99e-9, 4)
+    settled = measure.settling_time(time, signal, FREQ, 10e-9, 99e-9, final)
+    # 1 dB is 89% of the final level, reached 11 ns after the start; a one-cycle window adds up to 1 ns
+    assert 30.5e-9 < settled < 33e-9
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 10, 11)
+    signal = np.array([0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1], dtype=float)
+    assert abs(measure.crossing(time, signal, 0.5, rising=True) - 1.5) < 1e-9
+    assert abs(measure.crossing(time, signal, 0.5, rising=False) - 4.5) < 1e-9
+    assert abs(measure.crossing(time, signal, 0.5, rising=True, after=2) - 7.5) < 1e-9
+
+
+def test_rotate_bench(tmp_path):
+    codes = [(15, 0), (11, 11), (0, 15), (-11, 11), (-15, 0), (-11, -11), (0, -15), (11, -11)]
+    columns = code_waveforms(codes, 20e-9, {(0, -15): -2.0})
+    # stretch the first code over the wake-up
+    time = columns["time"]
+    columns = code_waveforms([codes[0]] * 10 + codes[1:], 20e-9, {(0, -15): -2.0})
+    time = columns["time"]
+    envelope = np.where(time < 30e-9, 0.0, 1 - np.exp(-(time - 30e-9) / 10e-9))
+    columns["vout"] = columns["vout"] * envelope
+    columns["pd"] = np.where(time < 5e-9, 1.8, 0.0)
+    columns["ready"] = np.where(time < 155e-9, 0.0, 1.8)
+    write_table(tmp_path / "rotate.txt", columns)
+    figures = measure.rotate(str(tmp_path), FREQ, 1.8)
+    assert abs(figures["phase_error_deg"] - 2.0) < 0.2
+    assert 46 < figures["wake_ns"] < 49
+    assert abs(figures["ready_ns"] - 150) < 0.1
+    assert abs(figures["ready_to_settled_ns"] - (figures["wake_ns"] - 150)) < 1e-6
+
+
+def test_read_table_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "absent.txt"))
+    path = tmp_path / "bad.txt"
+    path.write_text("time vout\n0 1\n1e-12 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+    path.write_text("time vout\n0 1\n1e-12\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+    path.write_text("time vout\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_missing_column_fails(tmp_path):
+    write_table(tmp_path / "swing.txt", {"time": np.arange(0, 10e-9, STEP), "other": np.zeros(2000)})
+    with pytest.raises(measure.MeasureError):
+        measure.swing(str(tmp_path), FREQ)
+
+
+def test_swing_reads_peak_to_peak(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    write_table(tmp_path / "swing.txt", {"time": time, "vout": 0.225 * np.cos(2 * np.pi * FREQ * time)})
+    assert abs(measure.swing(str(tmp_path), FREQ)["output_mvppd"] - 450) < 1
+
+
+def test_frequency_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FREQ", raising=False)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency()
