@@ -30,7 +30,7 @@ set tune_q_n = xdut.qn
 .include tune_search.inc
 
 save out_p out_n xdut.mod_p xdut.mod_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-tran 5p 148n 0 5p
+tran 20p 148n
 let vout = v(out_p) - v(out_n)
 let vmod = v(xdut.mod_p) - v(xdut.mod_n)
 set wr_singlescale

@@ -3,9 +3,11 @@ vdd vdd 0 {vdd}
 vbench bench_vdd 0 {vdd}
 
 * clock source, 50 ohm per side, 60 ps edges, 400 mVppd; a sine of the same amplitude replaces it when sine_amp is set
+* the square starts at its mean, a quarter period into its high phase, so the receiver's coupling starts centred
 .param clock_cm={vdd-0.3} clock_amp=0.1 sine_amp=0
-vclockp clock_src_p 0 dc {clock_cm} ac 0.5 pulse({clock_cm-clock_amp} {clock_cm+clock_amp} 0 60p 60p {0.5/freq-60p} {1/freq})
-vclockn clock_src_n 0 dc {clock_cm} ac 0.5 180 pulse({clock_cm+clock_amp} {clock_cm-clock_amp} 0 60p 60p {0.5/freq-60p} {1/freq})
+.param clock_hi={clock_cm+clock_amp} clock_lo={clock_cm-clock_amp} quarter={0.25/freq}
+vclockp clock_src_p 0 dc {clock_cm} ac 0.5 pwl(0 {clock_cm} 30p {clock_hi} {quarter-30p} {clock_hi} {quarter+30p} {clock_lo} {3*quarter-30p} {clock_lo} {3*quarter+30p} {clock_hi} {5*quarter-30p} {clock_hi}) r={quarter-30p}
+vclockn clock_src_n 0 dc {clock_cm} ac 0.5 180 pwl(0 {clock_cm} 30p {clock_lo} {quarter-30p} {clock_lo} {quarter+30p} {clock_hi} {3*quarter-30p} {clock_hi} {3*quarter+30p} {clock_lo} {5*quarter-30p} {clock_lo}) r={quarter-30p}
 vsinep clock_sine_p clock_src_p sin(0 {sine_amp} {freq})
 vsinen clock_sine_n clock_src_n sin(0 {-sine_amp} {freq})
 rclockp clock_sine_p clk_p 50

@@ -29,21 +29,28 @@ set tune_q_n = xdut.qn
 .include tune_search.inc
 
 * the receiver's coupling settles within 20 ns, the last 4 ns are measured
-save xdut.ip xdut.in xdut.qp xdut.qn xdut.rx_p xdut.rx_n xdut.pf_p xdut.pf_n
-tran 5p 24n 0 5p
+save xdut.ip xdut.in xdut.qp xdut.qn xdut.xfe.filtered_p xdut.xfe.filtered_n vdd xdut.xrx.tail xdut.xfe.xharmonic.buffer_tail
++ xdut.xfe.xamplifier_i.tail1 xdut.xfe.xamplifier_i.tail4 xdut.xfe.xamplifier_i.tail6 xdut.xfe.xamplifier_i.tail_out
+tran 20p 24n
 let vi = v(xdut.ip) - v(xdut.in)
 let vq = v(xdut.qp) - v(xdut.qn)
-let vf = v(xdut.pf_p) - v(xdut.pf_n)
+let vf = v(xdut.xfe.filtered_p) - v(xdut.xfe.filtered_n)
+let headroom_receiver = v(vdd) - v(xdut.xrx.tail)
+let headroom_buffer = v(vdd) - v(xdut.xfe.xharmonic.buffer_tail)
+let headroom_stage1 = v(xdut.xfe.xamplifier_i.tail1)
+let headroom_stage4 = v(xdut.xfe.xamplifier_i.tail4)
+let headroom_stage6 = v(xdut.xfe.xamplifier_i.tail6)
+let headroom_output = v(xdut.xfe.xamplifier_i.tail_out)
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.txt vi vq vf
+wrdata frontend.txt vi vq vf headroom_receiver headroom_buffer headroom_stage1 headroom_stage4 headroom_stage6 headroom_output
 
 * sine of the same amplitude, nominal runs only
-if mismatch_on < 0.5
+if mismatch_run < 0.5
   alterparam clock_amp = 0
   alterparam sine_amp = 0.1
   reset
-  tran 5p 24n 0 5p
+  tran 20p 24n
   let vi = v(xdut.ip) - v(xdut.in)
   let vq = v(xdut.qp) - v(xdut.qn)
   wrdata sine.txt vi vq

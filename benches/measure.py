@@ -133,12 +133,12 @@ def code_segments(table, threshold):
     return segments
 
 
-def code_phasors(table, name, freq, threshold, cycles=4, guard=0.1e-9):
+def code_phasors(table, name, freq, threshold, cycles=4, guard=0.1e-9, settle=2e-9):
     """Output phasor at the end of each code segment, as {weights: phasor}."""
     time, signal = column(table, "time"), column(table, name)
     result = {}
     for start, stop, weights in code_segments(table, threshold):
-        if stop - guard - start < (cycles + 2) / freq:
+        if stop - guard - start < cycles / freq + settle:
             continue
         result[weights] = phasor(time, signal, freq, stop - guard, cycles)
     return result
@@ -208,10 +208,11 @@ def frontend(folder, freq):
         "i_level_mvppd": 2000 * abs(i),
         "q_level_mvppd": 2000 * abs(q),
     }
-    for name in ("tail_vsd_min", "follower_vsd_min"):
-        if name in table:
-            window = time > stop - cycles / freq
-            figures[name] = float(np.min(table[name][window]))
+    window = time > stop - cycles / freq
+    headroom = {name: float(np.min(table[name][window])) for name in table if name.startswith("headroom_")}
+    if headroom:
+        figures.update({f"{name}_v": value for name, value in headroom.items()})
+        figures["headroom_min_v"] = min(headroom.values())
     sine = os.path.join(folder, "sine.txt")
     if os.path.exists(sine):
         other = read_table(sine)

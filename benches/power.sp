@@ -29,7 +29,7 @@ set tune_q_n = xdut.qn
 .include tune_search.inc
 
 save vdd#branch
-tran 5p 24n 0 5p
+tran 20p 24n
 let stop = 20n + 4/freq_hz
 meas tran supply_a avg vdd#branch from=20n to=$&stop
 let active_mw = -1000*supply*supply_a

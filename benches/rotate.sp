@@ -10,10 +10,10 @@ xsequencer pd ctl_clk en_bias en_front en_back ready vdd 0 wake_sequencer
 
 * control clock at 100 MHz; pd falls 0.2 ns after a rising edge, so the first flop waits a whole cycle
 vctl ctl_clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-vpd pd 0 pwl(0 {vdd} 25.2n {vdd} 25.3n 0)
+vpd pd 0 pwl(0 {vdd} 15.2n {vdd} 15.3n 0)
 
 * code (15, 0) through the wake-up, then seven more at 45 degree steps
-.param first=220n seg=8n edge=100p
+.param first=190n seg=8n edge=100p
 vcode9 c9 0 pwl(0 {vdd*0} {first+3*seg} {vdd*0} {first+3*seg+edge} {vdd*1} {first+6*seg} {vdd*1} {first+6*seg+edge} {vdd*0})
 vcode8 c8 0 pwl(0 {vdd*1} {first+2*seg} {vdd*1} {first+2*seg+edge} {vdd*0} {first+3*seg} {vdd*0} {first+3*seg+edge} {vdd*1} {first+6*seg} {vdd*1} {first+6*seg+edge} {vdd*0} {first+7*seg} {vdd*0} {first+7*seg+edge} {vdd*1})
 vcode7 c7 0 pwl(0 {vdd*1} {first+1*seg} {vdd*1} {first+1*seg+edge} {vdd*0} {first+4*seg} {vdd*0} {first+4*seg+edge} {vdd*1} {first+5*seg} {vdd*1} {first+5*seg+edge} {vdd*0})
@@ -36,7 +36,7 @@ alterparam search_on = 0
 reset
 
 save out_p out_n pd ready c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-tran 5p 276n 0 5p
+tran 20p 246n
 let vout = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames

@@ -35,7 +35,7 @@ reset
 
 * ten control cycles after 10 ns of start-up
 save vdd#branch
-tran 10p 110n 0 20p
+tran 20p 110n
 meas tran supply_a avg vdd#branch from=10n to=110n
 let supply_ua = -1e6*supply_a
 print supply_ua

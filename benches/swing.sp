@@ -29,7 +29,7 @@ set tune_q_n = xdut.qn
 .include tune_search.inc
 
 save out_p out_n
-tran 5p 24n 0 5p
+tran 20p 24n
 let vout = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,8 @@
 * the word whose |Q/I| at the amplifier outputs lies closest to one, on nominal devices
 * a mismatch run draws its sample again after the search, so the word is held for every sample
-if mismatch_on > 0.5
+* mismatch_on follows MC_MM_SWITCH through every reset, so its first value is kept
+let mismatch_run = mismatch_on
+if mismatch_run > 0.5
   alterparam MC_MM_SWITCH = 0
   reset
 end
@@ -34,7 +36,7 @@ alterparam tune_b0 = $&tune_b0
 alterparam tune_b1 = $&tune_b1
 alterparam tune_b2 = $&tune_b2
 alterparam tune_b3 = $&tune_b3
-if mismatch_on > 0.5
+if mismatch_run > 0.5
   alterparam MC_MM_SWITCH = 1
 end
 reset

@@ -14,7 +14,7 @@ xm_back_inv_n en_back_n en_back vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 
 * The iref switch is lvt because its source sits at the diode voltage. A standard
 * nfet there drops 0.6 V at ss, 1.62 V and starves the chip's reference mirror.
 * wide, about 50 mV drop at ss, 1.62 V
-xm_iref_switch iref en_bias nbias vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xm_iref_switch iref en_bias nbias vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * 50 uA unit, long for low output conductance
 xm_diode nbias nbias diode_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * source switch, scaled with each branch so every source drop matches
@@ -36,7 +36,7 @@ xm_rx_off ib_rx en_front vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29
 * 4x the unit
 xm_amp ib_amp nbias amp_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * 4x the diode switch
-xm_amp_switch amp_source en_front vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xm_amp_switch amp_source en_front vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pull-up, minimum
 xm_amp_off ib_amp en_front vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,9 +1,10 @@
 .subckt clock_receiver clk_p clk_n outp outn ib vdd vss
 
-* input coupling, 1.5 pF so the pair's gate capacitance takes under a fifth
+* 1.5 pF, since the wide pair's gate takes about a quarter of the swing at 0.5 pF
 xc_inp clk_p gate_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xc_inn clk_n gate_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-* 10 kohm gate return to vss
+* 10 kohm gate return to vss. With the 1.5 pF this settles in about 15 ns, and
+* the I path carries any step in the receiver output level on to the I amplifier.
 xr_gate_p gate_p vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 xr_gate_n gate_n vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 

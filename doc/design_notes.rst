@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor-level version was built, with its cause and
+the fix. Figures come from the runs named beside them.
+
+Front end
+---------
+
+Harmonic filter loses the signal
+   Two passive sections fed from the 300 Ohm receiver load and loaded by the polyphase filter lost
+   about 25 dB at the fundamental and kept only 13.5 dB between the third harmonic and the
+   fundamental (passive ladder calculation). No impedance step between the sections did better than
+   about 30 dB of loss. A linear pfet_01v8_lvt pair now follows the second section and drives the
+   polyphase filter, and the second section runs at twice the impedance of the first.
+
+Receiver gate divider
+   The wide input pair took about a quarter of the swing through the 0.5 pF coupling capacitor. The
+   coupling capacitor is 1.5 pF.
+
+I amplifier saturates on the receiver offset
+   The I path of the polyphase filter is DC-coupled to the receiver while the Q path passes a series
+   capacitor, so a receiver offset reached only the I amplifier and gave 0.44 dB of amplitude error at
+   ss_cold. Stages 1 and 2 have split tails joined by a source capacitor, so they have no gain at DC.
+
+Amplifiers do not limit
+   The pfet_01v8_lvt stages at 0.3 V load drop reach a gain of only 1.5 to 2 at 1 GHz, so the output
+   level follows process and temperature (158 to 778 mVppd at 1.0 GHz over the corners, standalone
+   front-end runs) and the tuning residue is not cut threefold. This stays open and is listed in
+   signoff/pending with its figures.
+
+Modulator and buffer
+--------------------
+
+Binary-weighted devices at L = 0.15 um
+   The narrow-width effect gave a device 2^k units wide an unequal current per micron (6.7 to
+   10.9 uA/um from 1.5 to 12 um), which moved codes (13, 8) and (8, 13) by up to 7 degrees at ss_cold.
+   Every pair, neutralizing device and dummy is a separate 2 um instance per unit. Tails (L = 0.5 um)
+   and steering switches stay single wide devices, where the effect is under 1%.
+
+Idle trees rectify the input
+   With its steering switch off, an idle pair's source floated up and the pair rectified the input,
+   so settling depended on the code history. A minimum pfet holds the source of every idle pair at vdd.
+
+Modulator tails short
+   The tails run at 0.17 V Vds against 0.75 V on their diode and carried about 10% less than planned.
+   The diode is narrower than a unit tail (22 um against 24 um) to bring the total back to 3.0 mA at tt.
+
+Bias
+----
+
+Reference starved at ss_cold
+   A standard nfet as the series switch of the reference diode dropped 0.6 V at 1.62 V and pushed the
+   chip's pfet mirror out of saturation (12 uA instead of 50 uA). The diode, its mirrors and the switch
+   are lvt devices, and the switch is 20 um wide, which leaves about 50 mV and 48.9 uA.
+
+Fingered devices
+   In some width windows the kit's binned models give a fraction of the current when nf is above 1
+   (nfet_01v8 at L = 0.15 um: w = 6 with nf = 2 carries 6 uA/um against about 45 uA/um for one finger),
+   and fingers under about 5 um differ from a single finger of the same width by 10 to 15%. Two
+   switches in the bias were redrawn, and tests/test_fingers.py holds every fingered size in the
+   circuits to its single-finger twin within 10%.
+
+Sequencer
+---------
+
+ready before the output settles
+   A release of ``pd`` while ``ctl_clk`` is high gives an immediate runt edge on the gated clock, which
+   counts as the first edge, so with eight cycles after ``en_back`` the ready output rose 145.8 ns after
+   the release (ngspice, tt, sequencer netlist), before the 150 ns that the output may take to settle.
+   ready is taken nine cycles after ``en_back``.
+
+Testbenches
+-----------
+
+Clock offset on the coupling capacitors
+   For a transient, ngspice takes the operating point at the pulse source's time-zero value, which
+   left a 60 mV offset on the receiver gates that decayed over 15 ns. The bench clock starts at its mean.
+
+Mismatch dropped after the word search
+   The search turns mismatch off for the word and on again for the transient. The flag that told a
+   mismatch run from a nominal one was a ``.csparam`` of MC_MM_SWITCH, which the reset after the
+   search re-evaluated to zero, so every sample ran nominal and signoff reported twenty equal samples.
+   The flag is copied to a vector before the first reset.
