@@ -36,7 +36,7 @@ alterparam search_on = 0
 reset
 
 save out_p out_n pd ready c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-tran 20p 246n
+tran 20p 254n
 let vout = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Write the results table of README.md from a sign-off report.
+
+Usage: python3 tools/results_table.py [REPORT] [README]
+
+The table goes between the two marker comments of the README's Results section. Each row of the
+specification gets its worst value, where it was found, whether it is met, and whether it comes from
+the schematic, the extracted layout or the model.
+"""
+
+import json
+import re
+import sys
+import tomllib
+
+BEGIN = "<!-- results table: written by tools/results_table.py from build/signoff/phase_rotator/report.json -->"
+END = "<!-- end of results table -->"
+TEXT = re.compile(r"^(?P<value>[-+0-9.eE]+) (?P<unit>[^(]*?) ?\((?P<limits>[^)]*)\) at (?P<where>[^;]*)")
+
+
+class TableError(Exception):
+    pass
+
+
+def load_rows(paths):
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                rows[row["name"]] = row
+    return rows
+
+
+def pending_keys(path):
+    keys = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split(None, 1)
+            if words and not words[0].startswith("#"):
+                keys[words[0]] = words[1].strip() if len(words) > 1 else ""
+    return keys
+
+
+def source_of(item):
+    text = item.get("text", "")
+    if "on the schematic" in text:
+        return "schematic"
+    if item.get("name", "").endswith("_model") or text.startswith("model"):
+        return "model"
+    return "extracted"
+
+
+def table(report, rows, pending, name="phase_rotator"):
+    checks = report.get("checks", {})
+    if "spec" not in checks:
+        raise TableError("the report has no spec check")
+    items = {item["name"]: item for item in checks["spec"].get("items", [])}
+    notes = checks["spec"].get("notes", [])
+    lines = [
+        f"Sign-off verdict of this report: {report.get('verdict', 'unknown')}. Figures are worst cases over",
+        "the corners and samples of each row, from `signoff run signoff/phase_rotator.toml`.",
+        "",
+        "| Row | Limit | Worst result | Where | Status | From |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row_name, row in rows.items():
+        limit = " ".join(f"{word} {row[key]}" for word, key in (("min", "min"), ("max", "max")) if key in row)
+        limit = (limit + f" {row.get('unit', '')}").strip() if limit else "none"
+        item = items.get(row_name)
+        stretch = next((note for note in notes if note.startswith(f"stretch row {row_name},")), None)
+        if item is None and stretch is None:
+            raise TableError(f"the report has no item for row {row_name}")
+        text = item["text"] if item else stretch.split(",", 1)[1].strip()
+        status_text, _, rest = text.partition(": ")
+        match = TEXT.match(rest)
+        key = f"{name}:spec:{row_name}"
+        if match:
+            worst = f"{float(match['value']):.4g} {match['unit']}".strip()
+            where = match["where"].strip()
+            status = status_text.replace(" on the schematic", "")
+            origin = source_of({"name": row_name, "text": text})
+        else:
+            worst, where, status, origin = "", "", "not measured", ""
+        if row.get("stretch"):
+            status = f"{status} (stretch)"
+        if key in pending:
+            status = f"{status}, pending"
+        lines.append(f"| {row_name} | {limit} | {worst} | {where} | {status} | {origin} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    report_path = argv[1] if len(argv) > 1 else "build/signoff/phase_rotator/report.json"
+    readme_path = argv[2] if len(argv) > 2 else "README.md"
+    with open(report_path) as handle:
+        report = json.load(handle)
+    rows = load_rows(["signoff/phase_rotator.limits.toml", "signoff/phase_rotator.toml"])
+    text = table(report, rows, pending_keys("signoff/pending"))
+    with open(readme_path) as handle:
+        readme = handle.read()
+    if BEGIN not in readme or END not in readme:
+        raise TableError(f"{readme_path} lacks the results table markers")
+    head, rest = readme.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    with open(readme_path, "w") as handle:
+        handle.write(head + BEGIN + "\n" + text + "\n" + END + tail)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (TableError, OSError, KeyError, json.JSONDecodeError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        sys.exit(1)

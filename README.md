@@ -1,0 +1,70 @@
+# lamquad phase rotator
+
+A Cartesian phase rotator hard macro on SKY130 for the clock-recovery lanes of an optical-link
+receiver. It rotates a 0.7 to 1.4 GHz differential clock through 360 degrees under a 10-bit code
+(a sign and four magnitude bits per axis) at 1.62 to 1.98 V and 0 to 100 C. A limiting CML receiver
+drives a tuned harmonic filter and an RC-CR polyphase filter, both set by one 4-bit tuning word
+through bootstrapped res_high_po banks. Two limiting amplifiers restore I and Q, an IQ vector
+modulator with complementary dummy trees and neutralized pairs sums them with signed binary
+weights, and a degenerated CML buffer drives the lane's sampling latch. A gated bias mirrors the
+reference current, and a SystemVerilog sequencer wakes the blocks in order after `pd` falls.
+
+```
+ clk_p/n -> clock_receiver -> harmonic_filter -> polyphase_filter -+-> limiting_amplifier I -+-> vector_modulator -> output_buffer -> out_p/n
+                              (2 tuned poles,    (RC-CR)           +-> limiting_amplifier Q -+     ^ code[9:0]
+                               buffer)
+                              8 x tuning_bank <- tune[3:0]
+ iref -> bias_gate -> ib_rx, ib_amp, ib_mod, ib_buf          pd, ctl_clk -> wake_sequencer -> en_bias, en_front, en_back, ready
+```
+
+## Results
+
+<!-- results table: written by tools/results_table.py from build/signoff/phase_rotator/report.json -->
+<!-- end of results table -->
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner, printing its figures |
+| `make test` | builds everything, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending`, which lists what is still unmet or not built, with its reason.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk_p, clk_n | in | CML clock, 0.7 to 1.4 GHz, 200 to 800 mVppd, AC-coupled inside |
+| tune[3:0] | in | tuning word, static, 1.8 V logic |
+| code[9:0] | in | {I sign, I magnitude[3:0], Q sign, Q magnitude[3:0]}, sign 1 is negative |
+| iref | in | 50 uA from the chip's PMOS reference mirror on vdd, opened while `en_bias` is low |
+| pd | in | power-down, active high, asynchronous |
+| ctl_clk | in | 100 MHz control clock, running in power-down too |
+| out_p, out_n | out | CML clock into the lane's sampling latch |
+| ready | out | high once the output has settled |
+
+The SPICE top `phase_rotator` (circuits/phase_rotator.spice) has `en_bias`, `en_front` and `en_back`
+in place of `pd`, `ctl_clk` and `ready`. Testbenches join it to the sequencer's gate netlist, which
+`make` writes to build/rtl/wake_sequencer.spice from rtl/wake_sequencer.sv.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit per block, and the levels above (front_end, phase_rotator) |
+| rtl/ | the wake-up sequencer and its Yosys script |
+| benches/ | ngspice testbenches, the lane latch, the tuning-word search and the measurement script |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | the netlist writer for the sequencer and the results-table writer |
+| tests/ | unit tests, test cases and planted faults |
+| doc/ | design notes and the design review |
+
+## Tools
+
+The flow needs ngspice 45, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT` (sky130A with
+sky130_fd_pr and sky130_fd_sc_hd), Python 3 with numpy, scipy, matplotlib and pytest, GNU make, and
+`signoff`, the project's sign-off command, which judges the testbench figures against the locked
+limits. `.ci/run` installs the Python packages and checks that the other tools are present.
