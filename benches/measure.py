@@ -223,6 +223,23 @@ def frontend(folder, freq):
     return figures
 
 
+def limiting(folder, freq):
+    table = read_table(os.path.join(folder, "limiting.txt"))
+    time = column(table, "time")
+    stop, cycles = time[-1], int(round(4e-9 * freq))
+    at_filter = amplitude_mismatch_db(*(phasor(time, column(table, name), freq, stop, cycles)
+                                        for name in ("filter_i", "filter_q")))
+    at_output = amplitude_mismatch_db(*(phasor(time, column(table, name), freq, stop, cycles)
+                                        for name in ("vi", "vq")))
+    if abs(at_filter) < 0.05:
+        raise MeasureError(f"the word one step off leaves only {at_filter:.3f} dB at the filter")
+    return {
+        "filter_mismatch_db": at_filter,
+        "output_mismatch_db": at_output,
+        "residue_ratio": abs(at_output / at_filter),
+    }
+
+
 def codes(folder, freq, vdd):
     table = read_table(os.path.join(folder, "codes.txt"))
     figures = {}
@@ -280,6 +297,8 @@ def main(argv):
         figures = frontend(folder, freq)
     elif bench == "swing":
         figures = swing(folder, freq)
+    elif bench == "limiting":
+        figures = limiting(folder, freq)
     elif bench in ("codes", "rotate"):
         if not 1.0 < vdd < 2.5:
             raise MeasureError("SIGNOFF_VDD is not set")

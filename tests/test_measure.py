@@ -173,3 +173,22 @@ def test_frequency_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_FREQ", raising=False)
     with pytest.raises(measure.MeasureError):
         measure.frequency()
+
+
+def test_limiting_ratio_and_its_sign(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    wave = lambda amplitude, phase: amplitude * np.cos(2 * np.pi * FREQ * time + math.radians(phase))
+    write_table(tmp_path / "limiting.txt", {"time": time, "filter_i": wave(0.10, 0), "filter_q": wave(0.12, 90),
+                                            "vi": wave(0.30, 10), "vq": wave(0.29, 100)})
+    figures = measure.limiting(str(tmp_path), FREQ)
+    assert abs(figures["filter_mismatch_db"] - 1.584) < 0.01
+    assert abs(figures["output_mismatch_db"] + 0.294) < 0.01
+    assert abs(figures["residue_ratio"] - 0.294 / 1.584) < 0.01
+
+
+def test_limiting_needs_a_residue_at_the_filter(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    same = 0.1 * np.cos(2 * np.pi * FREQ * time)
+    write_table(tmp_path / "limiting.txt", {"time": time, "filter_i": same, "filter_q": same, "vi": same, "vq": same})
+    with pytest.raises(measure.MeasureError):
+        measure.limiting(str(tmp_path), FREQ)

@@ -41,12 +41,16 @@ def pending_keys(path):
     return keys
 
 
-def source_of(item):
-    text = item.get("text", "")
-    if "on the schematic" in text:
-        return "schematic"
-    if item.get("name", "").endswith("_model") or text.startswith("model"):
+def readable(where):
+    where = re.sub(r"freq=([0-9.e+]+)", lambda found: f"{float(found[1]) / 1e9:g} GHz", where)
+    return re.sub(r"temp=(-?[0-9.]+)", r"\1 C", where)
+
+
+def origin_of(row_name, notes):
+    if row_name.endswith("_model") or row_name == "jitter_estimate":
         return "model"
+    if any("with no layout extracted" in note for note in notes):
+        return "schematic"
     return "extracted"
 
 
@@ -70,17 +74,20 @@ def table(report, rows, pending, name="phase_rotator"):
         stretch = next((note for note in notes if note.startswith(f"stretch row {row_name},")), None)
         if item is None and stretch is None:
             raise TableError(f"the report has no item for row {row_name}")
-        text = item["text"] if item else stretch.split(",", 1)[1].strip()
-        status_text, _, rest = text.partition(": ")
-        match = TEXT.match(rest)
+        if item:
+            text, passed = item["text"], item["status"] == "pass"
+        else:
+            status_text, _, text = stretch.split(", ", 1)[1].partition(": ")
+            passed = status_text.startswith("met")
+        match = TEXT.match(text)
         key = f"{name}:spec:{row_name}"
         if match:
             worst = f"{float(match['value']):.4g} {match['unit']}".strip()
-            where = match["where"].strip()
-            status = status_text.replace(" on the schematic", "")
-            origin = source_of({"name": row_name, "text": text})
+            where = readable(match["where"].strip())
+            status = "met" if passed else "missed"
+            origin = origin_of(row_name, notes)
         else:
-            worst, where, status, origin = "", "", "not measured", ""
+            worst, where, status, origin = "", "", "not built" if "no [[bench]]" in text else "not measured", ""
         if row.get("stretch"):
             status = f"{status} (stretch)"
         if key in pending:

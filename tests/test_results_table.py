@@ -1,0 +1,47 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import results_table  # noqa: E402
+
+ROWS = {
+    "swing": {"name": "swing", "min": 300, "unit": "mVppd"},
+    "active_power": {"name": "active_power", "max": 30, "unit": "mW"},
+    "band": {"name": "band", "min": -3.0, "max": 3.0, "unit": "deg", "stretch": True},
+    "model_row": {"name": "model_row", "max": 4.0, "unit": "deg"},
+}
+NOTES = ["bias_gate: simulated from the SPICE netlist, with no layout extracted",
+         "stretch row band, met on the schematic: -1.3 deg (at least -3, at most 3) at ff_cold freq=1400000000.0; 12 values"]
+
+
+def report(items):
+    return {"verdict": "OPEN", "checks": {"spec": {"items": items, "notes": NOTES}}}
+
+
+ITEMS = [
+    {"name": "swing", "status": "fail", "text": "280.5 mVppd (at least 300) at ss_cold freq=1400000000.0 temp=100; 2 values"},
+    {"name": "active_power", "status": "pass", "text": "27.22 mW (at most 30) at tt freq=1400000000.0"},
+    {"name": "model_row", "status": "fail", "text": "there is no [[bench]] named model yet"},
+]
+
+
+def test_rows_carry_value_place_and_status():
+    lines = results_table.table(report(ITEMS), ROWS, {"phase_rotator:spec:model_row": "not built"}).splitlines()
+    swing = next(line for line in lines if line.startswith("| swing"))
+    power = next(line for line in lines if line.startswith("| active_power"))
+    assert "280.5 mVppd" in swing and "ss_cold 1.4 GHz 100 C" in swing and "| missed |" in swing
+    assert "27.22 mW" in power and "| met |" in power and "schematic" in power
+    assert "not built, pending" in next(line for line in lines if line.startswith("| model_row"))
+    assert "met (stretch)" in next(line for line in lines if line.startswith("| band"))
+
+
+def test_row_missing_from_report_fails():
+    with pytest.raises(results_table.TableError):
+        results_table.table(report(ITEMS[1:]), ROWS, {})
+
+
+def test_report_without_spec_fails():
+    with pytest.raises(results_table.TableError):
+        results_table.table({"checks": {}}, ROWS, {})
