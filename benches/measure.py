@@ -75,6 +75,23 @@ def phasor(time, signal, freq, stop, cycles):
     return 2.0 / points * np.sum(samples * np.exp(-2j * np.pi * freq * grid))
 
 
+def edge_phases(time, signal, freq, stop, cycles):
+    """Phase of A*cos(2*pi*freq*t + phi) that puts the rising and the falling zero crossings
+    where they are, each a circular mean over whole cycles ending at stop, in degrees."""
+    start = stop - cycles / freq
+    result = []
+    for rising, target in ((True, -90.0), (False, 90.0)):
+        above = signal > 0
+        edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising)) + 1
+        edges = edges[(time[edges] > start) & (time[edges] <= stop)]
+        if len(edges) < cycles - 1:
+            raise MeasureError(f"{len(edges)} {'rising' if rising else 'falling'} edges in {cycles} cycles")
+        crossings = time[edges - 1] - signal[edges - 1] * (time[edges] - time[edges - 1]) / (signal[edges] - signal[edges - 1])
+        angles = np.radians(target - 360.0 * freq * crossings)
+        result.append(math.degrees(np.angle(np.mean(np.exp(1j * angles)))))
+    return tuple(result)
+
+
 def phase_deg(value):
     return math.degrees(np.angle(value))
 
@@ -142,6 +159,24 @@ def code_phasors(table, name, freq, threshold, cycles=4, guard=0.1e-9, settle=2e
             continue
         result[weights] = phasor(time, signal, freq, stop - guard, cycles)
     return result
+
+
+def code_edge_errors(table, name, freq, threshold, cycles=4, guard=0.1e-9, settle=2e-9, reference=(15, 0)):
+    """Worst of the rising and falling edge phase errors of each code, as {weights: degrees}."""
+    time, signal = column(table, "time"), column(table, name)
+    edges = {}
+    for start, stop, weights in code_segments(table, threshold):
+        if stop - guard - start >= cycles / freq + settle:
+            edges[weights] = edge_phases(time, signal, freq, stop - guard, cycles)
+    if reference not in edges:
+        raise MeasureError(f"reference code {reference} was not measured")
+    errors = {}
+    for weights, phases in edges.items():
+        if weights == (0, 0):
+            continue
+        angle = code_angle_deg(weights) - code_angle_deg(reference)
+        errors[weights] = worst(wrap_deg(phase - base - angle) for phase, base in zip(phases, edges[reference]))
+    return errors
 
 
 def code_phase_errors(phasors, reference=(15, 0)):
@@ -251,6 +286,8 @@ def codes(folder, freq, vdd):
             if name == "vout":
                 figures[f"code_{'m' if i < 0 else ''}{abs(i)}_{'m' if q < 0 else ''}{abs(q)}_deg"] = error
         figures[label] = abs(worst(errors.values()))
+    edges = code_edge_errors(table, "vout", freq, vdd / 2)
+    figures["edge_error_deg"] = abs(worst(edges.values()))
     return figures
 
 

@@ -21,13 +21,36 @@ Receiver gate divider
 I amplifier saturates on the receiver offset
    The I path of the polyphase filter is DC-coupled to the receiver while the Q path passes a series
    capacitor, so a receiver offset reached only the I amplifier and gave 0.44 dB of amplitude error at
-   ss_cold. Stages 1 and 2 have split tails joined by a source capacitor, so they have no gain at DC.
+   ss_cold. The first amplifiers got split tails joined by a source capacitor in stages 1 and 2, and
+   the present ones are AC-coupled at their inputs.
 
 Amplifiers do not limit
-   The pfet_01v8_lvt stages at 0.3 V load drop reach a gain of only 1.5 to 2 at 1 GHz, so the output
-   level follows process and temperature (158 to 778 mVppd at 1.0 GHz over the corners, standalone
-   front-end runs) and the tuning residue is not cut threefold. This stays open and is listed in
-   signoff/pending with its figures.
+   The first amplifiers, four pfet_01v8_lvt stages at 0.3 V load drop with pfet followers, reached a
+   gain of only 1.5 to 2 per stage at 1 GHz. The output level followed process and temperature (158 to
+   778 mVppd at 1.0 GHz over the corners in standalone front-end runs), the tuning residue passed
+   almost whole (ff_cold kept 0.56 dB), and at 1.4 GHz and ss, 100 C the macro gave 43 mVppd
+   (swing testbench). Each amplifier is now six nfet_01v8 gain stages, AC-coupled from the polyphase
+   filter and after every second stage, ending in a fully switched stage whose level is its tail
+   current times a differential load resistor. All tails mirror an nfet diode fed from the shared pfet
+   diode. In the sign-off run the output level lies between 248 and 306 mVppd over the corners and
+   samples, and a residue of 0.66 dB at the filter leaves 0.002 dB at the outputs (limiting
+   testbench, tt).
+
+Broken model bin in the amplifier
+   Input pairs of w = 6 with nf = 2 at l = 0.15 um drew about an eighth of their current, and at
+   ff_cold the run stopped on a negative mobility. The pairs have 4 um fingers (w = 8, nf = 2).
+
+Third harmonic through hard limiting
+   With hard limiting, the third harmonic that the Q path passes more strongly than the I path gave
+   +1.9 degrees of quadrature error at ff_cold and 0.7 GHz with the square clock, against -0.8 degrees
+   with a sine. The first three amplifier stages run at 6 kOhm loads with poles near 1.8 GHz, and the
+   second pole of the harmonic filter is lower (0.34 pF), which brought it to +0.97 degrees.
+
+Word search skewed by offsets
+   With a DC gain of about 250 through six stages, offsets pushed the later stages off balance and
+   skewed their small-signal gain, so the search at the amplifier outputs chose words up to 11 dB off
+   in mismatch samples. AC coupling after every second stage keeps the stages balanced, and the
+   search is made on nominal devices.
 
 Modulator and buffer
 --------------------
@@ -75,7 +98,9 @@ Testbenches
 
 Clock offset on the coupling capacitors
    For a transient, ngspice takes the operating point at the pulse source's time-zero value, which
-   left a 60 mV offset on the receiver gates that decayed over 15 ns. The bench clock starts at its mean.
+   left a 60 mV offset on the receiver gates that decayed over 15 ns, and a square that began with a
+   whole half period high still showed up to 0.4 dB of false mismatch at ss, 100 C and 1.4 GHz. The
+   bench clock starts at its mean, a quarter period into its high phase.
 
 Mismatch dropped after the word search
    The search turns mismatch off for the word and on again for the transient. The flag that told a

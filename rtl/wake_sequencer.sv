@@ -33,7 +33,9 @@ module wake_sequencer (
   end
 
   // enables
-  // ready follows en_back by eight cycles (80 ns) to leave the output time to settle.
+  // ready follows en_back by nine cycles. A release of pd while ctl_clk is
+  // high gives a runt first edge, and with eight cycles ready could rise at
+  // 146 ns, before the 150 ns that the output is allowed to take to settle.
   assign en_bias  = stage[3];
   assign en_front = stage[5];
   assign en_back  = stage[7];

@@ -192,3 +192,35 @@ def test_limiting_needs_a_residue_at_the_filter(tmp_path):
     write_table(tmp_path / "limiting.txt", {"time": time, "filter_i": same, "filter_q": same, "vi": same, "vq": same})
     with pytest.raises(measure.MeasureError):
         measure.limiting(str(tmp_path), FREQ)
+
+
+def test_edge_phases_of_a_clean_cosine():
+    time = np.arange(0, 10e-9, STEP)
+    rise, fall = measure.edge_phases(time, np.cos(2 * np.pi * FREQ * time + math.radians(30)), FREQ, 9e-9, 4)
+    assert abs(rise - 30) < 0.2 and abs(fall - 30) < 0.2
+
+
+def test_edge_phases_move_with_a_third_harmonic():
+    time = np.arange(0, 10e-9, STEP)
+    wave = np.cos(2 * np.pi * FREQ * time) + 0.1 * np.cos(3 * 2 * np.pi * FREQ * time + math.radians(90))
+    rise, fall = measure.edge_phases(time, wave, FREQ, 9e-9, 4)
+    assert abs(rise + 5.73) < 0.4 and abs(fall + 5.73) < 0.4
+    assert abs(measure.phase_deg(measure.phasor(time, wave, FREQ, 9e-9, 4))) < 0.2
+
+
+def test_edge_phases_keep_rising_and_falling_apart():
+    time = np.arange(0, 10e-9, STEP)
+    rise, fall = measure.edge_phases(time, np.cos(2 * np.pi * FREQ * time) + 0.1, FREQ, 9e-9, 4)
+    assert abs(rise - 5.74) < 0.3 and abs(fall + 5.74) < 0.3
+
+
+def test_edge_phases_need_edges():
+    time = np.arange(0, 10e-9, STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_phases(time, np.ones_like(time), FREQ, 9e-9, 4)
+
+
+def test_codes_bench_reports_edge_error(tmp_path):
+    write_table(tmp_path / "codes.txt", code_waveforms(SIXTEEN, 10e-9, {(8, 13): -2.0}))
+    figures = measure.codes(str(tmp_path), FREQ, 1.8)
+    assert abs(figures["edge_error_deg"] - 2.0) < 0.3

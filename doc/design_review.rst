@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work from the requirements and the plan alone, and a second
+reading of the plan added three cases. Each finding is kept below with the run that covers it and
+its result. Results are from ``signoff run signoff/phase_rotator.toml`` on the schematic, at the
+corners of its rows, unless a row names another run.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Result
+   * - 1
+     - A 60 ps square clock into the RC-CR filter: the Q path passes the third harmonic three times
+       more strongly than I, and limiting turns the shape difference into 6 to 14 degrees of
+       quadrature error.
+     - high
+     - Limiting receiver followed by a harmonic filter of two tracking RC poles, common to I and Q.
+     - frontend at tt, 0.7, 1.0 and 1.4 GHz, square clock and a sine of the same amplitude
+     - Third harmonic at the polyphase input -27.3, -28.1 and -29.0 dBc. Quadrature +0.09, -0.83 and
+       -0.47 deg with the square clock, -0.33, -0.23 and -0.02 deg with the sine.
+   * - 2
+     - The gate-drain overlap of off trees feeds 0.2 to 0.4 of a unit into the load at 90 degrees, so
+       code (+1, +0) errs by 16 to 50 degrees at 1.0 to 1.4 GHz.
+     - high
+     - Cross-connected neutralizing devices on every driven pair. The codes testbench includes
+       (+1, +0), (+0, +1), (+1, +1) and (-1, -1).
+     - codes at every corner, 1.4 GHz
+     - Worst of the four smallest codes 1.79 deg, at (+0, +1), ss_hot. Row code_phase met.
+   * - 3
+     - Hard-switched trees make a staircase sum, and a compressing buffer moves the phase by 3.4 to
+       9.3 degrees at ss_cold, 0.7 to 1.0 GHz.
+     - high
+     - Trees within their linear range, buffer degenerated and linear up to code (11, 11).
+     - codes at ss_cold, 0.7 GHz, phase at the modulator output beside the buffer output
+     - Worst code 1.19 deg at the modulator output and 1.03 deg at the buffer output.
+   * - 4
+     - At ss, 0 C the pfet_01v8 threshold is about 0.87 V, so the amplifier tails and the follower
+       current sources lose their headroom.
+     - medium
+     - Signal-path PMOS are pfet_01v8_lvt. The present amplifiers use NMOS stages and have no
+       followers.
+     - frontend at ss_cold, minimum over a cycle
+     - Receiver tail Vsd 0.92 V, harmonic-filter buffer tail Vsd 0.62 V, amplifier tail Vds at least
+       0.39 V (stage 4), output tail Vds 0.41 V.
+   * - 5
+     - ``ctl_clk`` keeps running in power-down, and reset flops still draw 13 to 20 uA at 100 MHz.
+     - high
+     - ``ctl_clk`` gated by ``pd`` in one and2b cell ahead of every flop. The testbenches simulate the
+       sequencer's gate netlist as transistors.
+     - standby at tt, sequencer as sky130_fd_sc_hd transistors, ``ctl_clk`` running, 10 cycles
+     - 0.062 uA for the whole macro. Row standby_current met.
+   * - 6
+     - Sinking ``iref`` to vss in power-down keeps the chip's 50 uA reference flowing.
+     - high
+     - The ``iref`` path opens in power-down. Testbenches feed ``iref`` from a kit pfet on vdd.
+     - standby at tt, and the planted fault ungated_bias
+     - Met as in 5. With the ``iref`` switch tied on, standby reads 50.2 uA and the row fails.
+   * - 7
+     - ``ready`` rose two cycles after ``en_back``, before the output settled.
+     - low
+     - ``ready`` later after ``en_back`` (see case C below), and rotate prints the time from
+       ``ready`` to settled, with ``pd`` released just after a control edge.
+     - rotate at every corner, row ready_after_settled
+     - -74.4 to -72.5 ns, so ``ready`` follows settling by at least 72 ns.
+   * - 8
+     - Separate bias branches and narrow loads give 0.56 to 0.69 dB of 3 sigma I/Q level mismatch
+       after limiting.
+     - high
+     - One shared bias diode between the amplifiers. The output level of the present amplifiers is set
+       by one tail and one resistor per amplifier.
+     - frontend with 20 samples at every corner
+     - Amplifier levels 248 to 306 mVppd. Amplitude mismatch 0.33 dB (mean and 3 sigma, ss_cold).
+       Row amplitude met.
+   * - 9
+     - The CI time left out the planted faults and the later checks.
+     - medium
+     - Faults on short rows. CPU time per testbench recorded.
+     - the whole sign-off run on 8 cores
+     - 21 min wall and 110 CPU minutes. Per run, frontend about 35 s (plan 25 s), codes about 90 s
+       (plan 120 s), rotate about 8.5 min (plan 180 s), standby about 3 min (plan 60 s). The run on
+       two cores was not made.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Result
+   * - A
+     - The filters leave about 29 mV at the amplifiers, a stage gains 3 at most, so neither stage
+       limits and the 0.56 dB tuning residue passes almost whole.
+     - high
+     - Held for the plan and for the first amplifiers. A buffer ends the harmonic filter, and the
+       amplifiers limit with six NMOS stages.
+     - row residue_cut: limiting testbench at every corner, word one step off its best
+     - See the results table in the README.
+   * - B
+     - Choosing the tuning word for each mismatch sample hides filter error beyond half a step and
+       splits the samples into two groups.
+     - medium
+     - The word is chosen on nominal devices at each corner and frequency and held for every sample.
+     - rows quadrature and amplitude, 20 samples with the word held
+     - Met, as in 8.
+   * - C
+     - ``ready`` can rise at 110 to 120 ns while the output may legally settle as late as 150 ns.
+     - low
+     - ``ready`` nine control cycles after ``en_back``. Eight were not enough: a release while
+       ``ctl_clk`` is high gives a runt first edge, and ``ready`` then rose at 145.8 ns.
+     - row ready_after_settled
+     - As in 7.
