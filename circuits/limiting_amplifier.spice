@@ -97,7 +97,7 @@ xr_load6_n vdd stage6_n vss sky130_fd_pr__res_high_po w=1.41 l=5.81
 
 * output stage
 * The stage switches fully, so the tail current times the load sets the level,
-* about 300 mVppd at the fundamental, whatever the input amplitude.
+* about 250 to 310 mVppd at the fundamental, whatever the input amplitude.
 * tail 0.6 mA, 6:1 from the diode
 xm_tail_out tail_out bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 * pair wide enough to switch on the stage 6 swing

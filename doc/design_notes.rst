@@ -52,6 +52,18 @@ Word search skewed by offsets
    in mismatch samples. AC coupling after every second stage keeps the stages balanced, and the
    search is made on nominal devices.
 
+Edges of the output miss the code angle
+   The fully switched output stage of the amplifiers gives nearly square I and Q (third harmonic
+   about -13 dBc), and their weighted sum is a staircase whose zero crossings miss the code angle by
+   9.8 to 23.5 degrees over the corners (codes testbench, edge_error_deg), while the fundamental stays
+   within 1.8 degrees. A zero crossing moves by up to a radian times the relative third harmonic, so
+   about -30 dBc is needed for a few degrees. Two attempts are recorded. The present amplifiers leave
+   the figure at 23.5 degrees. Two tuning-bank poles after the limiter, on the same word and equal on
+   I and Q, followed by a linear stage, brought it to 1.9 to 2.3 degrees at ff_cold but passed only
+   0.2 to 0.3 of the fundamental, so the amplifier level fell to 80 to 180 mVppd and the output swing
+   at ss, 1.4 GHz to 139 to 249 mVppd, below the specification's 300 mVppd, at 29.6 mW. That version
+   was not taken. The row code_edge_phase stays open.
+
 Modulator and buffer
 --------------------
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work from the requirements and the plan alone, and a second
-reading of the plan added three cases. Each finding is kept below with the run that covers it and
+reading of the plan added three cases. The changed architecture of the first transistor-level
+version was reviewed again from the requirements and the netlists alone. Each finding is kept below with the run that covers it and
 its result. Results are from ``signoff run signoff/phase_rotator.toml`` on the schematic, at the
 corners of its rows, unless a row names another run.
 
@@ -110,7 +111,7 @@ Cases from the second reading
      - Held for the plan and for the first amplifiers. A buffer ends the harmonic filter, and the
        amplifiers limit with six NMOS stages.
      - row residue_cut: limiting testbench at every corner, word one step off its best
-     - See the results table in the README.
+     - 0.0023 to 0.0075 of the residue at the filter is left at the amplifier outputs.
    * - B
      - Choosing the tuning word for each mismatch sample hides filter error beyond half a step and
        splits the samples into two groups.
@@ -125,3 +126,63 @@ Cases from the second reading
        ``ctl_clk`` is high gives a runt first edge, and ``ready`` then rose at 145.8 ns.
      - row ready_after_settled
      - As in 7.
+
+Review of the changed architecture
+----------------------------------
+
+The changes under review were the NMOS limiting amplifiers, the buffer at the end of the harmonic
+filter, the 1.5 pF receiver coupling, the later ``ready`` and the unit instances of the modulator.
+The review simulated the chain at ss_cold, ss_hot and ff_cold, the AC sweeps of every word and the
+codes testbench at two corners, and worked the rest by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+     - Result
+   * - R1
+     - The amplifiers switch fully, so I and Q reach the modulator nearly square (third harmonic
+       -12.7 dBc at ss_cold). The weighted sum is a staircase whose zero crossings miss the code
+       angle by up to 17 deg at tt and 1.0 GHz, while the phase of the fundamental, which the
+       code_phase row measures, is within 1.2 deg. The lane latch samples on the edges.
+     - high
+     - The codes testbench prints the zero-crossing error, held by the row code_edge_phase of the
+       project's configuration.
+     - row code_edge_phase, codes at every corner and frequency
+     - 9.8 to 23.5 deg, not met, listed in signoff/pending. Tracked poles after the limiter brought it
+       to 2.3 deg at ff_cold but cost the swing row (139 mVppd at ss, 100 C), so they were not taken.
+   * - R2
+     - ``ready`` rises 160 ns after the release of ``pd``, later than the 150 ns wake-up limit.
+     - low
+     - None. The wake-up limit applies to the output, which settles by 88 ns. ``ready`` must never
+       come before the latest settling that the wake_up row allows, which is 150 ns.
+     - rotate, ready_ns printed
+     - 160.1 to 160.6 ns.
+   * - R3
+     - At ff_cold the receiver pair keeps 0.24 V Vsd against 0.26 V Vdsat, because its gates return
+       to vss and its drains sit at 0.33 V, so its gain falls to 0.8.
+     - low
+     - Open. No row fails and the chain still limits at a 200 mVppd input. Listed in signoff/pending.
+     - frontend and limiting at ff_cold
+     - Rows met.
+   * - R4
+     - The design notes, the sequencer's comment and the amplifier's comment disagreed with the
+       netlists, and the README table lacked the residue_cut row.
+     - low
+     - Corrected.
+     - none
+     - none
+
+Checked and found to hold: amplifier tail headroom (at least 0.39 V under signal at ss_cold),
+tail currents within 8% of plan at ss_cold and 16% at ff_cold, limiting at ss_hot, 1.4 GHz with a
+200 mVppd clock (8.1 mVppd at the first stage), the tuning residue (0.52 dB at the filter at ff_cold
+cut to 0.006 dB), the tuning range at every corner with 0.24 to 0.36 dB to spare at its ends, the
+harmonic-filter buffer's linearity at 800 mVppd, the scale-2 tuning switches (within 4% of a single
+finger, 9.6% of their segment at ss_hot), equal loading of the polyphase outputs, the shared
+amplifier bias, the 1.5 pF coupling outside the wake-up path, the modulator's tails and
+neutralizing devices, and the sequencer's order and synchronizer.
