@@ -86,10 +86,12 @@ Findings on the plan
      - The CI time left out the planted faults and the later checks.
      - medium
      - Faults on short rows. CPU time per testbench recorded.
-     - the whole sign-off run on 8 cores
-     - 21 min wall and 110 CPU minutes. Per run, frontend about 35 s (plan 25 s), codes about 90 s
-       (plan 120 s), rotate about 8.5 min (plan 180 s), standby about 3 min (plan 60 s). The run on
-       two cores was not made.
+     - ``.ci/run`` in a fresh clone on 8 cores
+     - 19.5 min wall in all (1169 s from build to verdict) and 100 CPU minutes. Per run, frontend
+       about 35 s (plan 25 s), codes about 90 s (plan 120 s), rotate about 8.5 min (plan 180 s),
+       standby about 3 min (plan 60 s). Rotate and standby are over their plan, because the
+       sequencer's cells and the 2 um modulator units put about a thousand devices in every time
+       step. The run on two cores was not made.
 
 Cases from the second reading
 -----------------------------

@@ -25,25 +25,27 @@ the corners and samples of each row, from `signoff run signoff/phase_rotator.tom
 
 | Row | Limit | Worst result | Where | Status | From |
 |---|---|---|---|---|---|
-| quadrature | min -4.0 max 4.0 deg | -1.596 deg | ss_cold freq=1000000000.0, 3sigma of 20 samples | met | schematic |
-| amplitude | min -0.5 max 0.5 dB | 0.3276 dB | ss_cold freq=1000000000.0, 3sigma of 20 samples | met | schematic |
-| quadrature_band | min -3.0 max 3.0 deg | -1.336 deg | ff_cold freq=1400000000.0 | met (stretch) | schematic |
-| code_phase | max 4.0 deg | 1.792 deg | ss_hot freq=1400000000.0 | met | schematic |
+| quadrature | min -4.0 max 4.0 deg | -1.596 deg | ss_cold 1 GHz, 3sigma of 20 samples | met | schematic |
+| amplitude | min -0.5 max 0.5 dB | 0.3276 dB | ss_cold 1 GHz, 3sigma of 20 samples | met | schematic |
+| quadrature_band | min -3.0 max 3.0 deg | -1.336 deg | ff_cold 1.4 GHz | met (stretch) | schematic |
+| code_phase | max 4.0 deg | 1.792 deg | ss_hot 1.4 GHz | met | schematic |
 | code_phase_model | max 4.0 deg |  |  | not built, pending |  |
 | model_agreement | max 2.0 deg |  |  | not built, pending |  |
 | jitter_estimate | none |  |  | not built (stretch) |  |
-| swing | min 300 mVppd | 414.7 mVppd | ss_cold freq=1400000000.0 temp=100 | met | schematic |
-| active_power | max 30 mW | 27.22 mW | tt freq=1400000000.0 | met | schematic |
+| swing | min 300 mVppd | 414.7 mVppd | ss_cold 1.4 GHz 100 C | met | schematic |
+| active_power | max 30 mW | 27.22 mW | tt 1.4 GHz | met | schematic |
 | standby_current | max 2 uA | 0.06182 uA | tt | met | schematic |
-| wake_up | max 150 ns | 88 ns | ss_hot freq=1000000000.0 | met | schematic |
-| function_typical | max 4.0 deg | 1.179 deg | tt freq=1000000000.0 | met | schematic |
-| function | max 4.0 deg | 1.275 deg | ss_hot freq=1000000000.0 | met | schematic |
+| wake_up | max 150 ns | 88 ns | ss_hot 1 GHz | met | schematic |
+| function_typical | max 4.0 deg | 1.179 deg | tt 1 GHz | met | schematic |
+| function | max 4.0 deg | 1.275 deg | ss_hot 1 GHz | met | schematic |
 | sequencer_checks | max 0 |  |  | not built, pending |  |
 | sequencer_reset | max 0 |  |  | not built, pending |  |
 | sequencer_routing | max 0 |  |  | not built, pending |  |
 | sequencer_setup | min 0 ns |  |  | not built, pending |  |
 | sequencer_hold | min 0 ns |  |  | not built, pending |  |
-| ready_after_settled | max 0 ns | -72.51 ns | ss_hot freq=1000000000.0 | met | schematic |
+| ready_after_settled | max 0 ns | -72.51 ns | ss_hot 1 GHz | met | schematic |
+| residue_cut | max 0.333 | 0.007476 | ss_hot 1 GHz | met | schematic |
+| code_edge_phase | max 4.0 deg | 23.46 deg | ff_cold 0.7 GHz | missed, pending | schematic |
 <!-- end of results table -->
 
 ## Commands
@@ -82,7 +84,7 @@ in place of `pd`, `ctl_clk` and `ready`. Testbenches join it to the sequencer's 
 | rtl/ | the wake-up sequencer and its Yosys script |
 | benches/ | ngspice testbenches, the lane latch, the tuning-word search and the measurement script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tools/ | the netlist writer for the sequencer and the results-table writer |
+| tools/ | the netlist writer for the sequencer, and the writers of the results table and the datasheet plots |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | design notes and the design review |
 
