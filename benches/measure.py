@@ -150,24 +150,24 @@ def code_segments(table, threshold):
     return segments
 
 
-def code_phasors(table, name, freq, threshold, cycles=4, guard=0.1e-9, settle=2e-9):
+def measured_windows(table, freq, threshold, cycles, guard=0.1e-9, settle=2e-9):
+    """(stop, weights) of each code segment long enough to settle and then hold `cycles` whole cycles."""
+    return [(stop - guard, weights) for start, stop, weights in code_segments(table, threshold)
+            if stop - guard - start >= cycles / freq + settle]
+
+
+def code_phasors(table, name, freq, threshold, cycles=4):
     """Output phasor at the end of each code segment, as {weights: phasor}."""
     time, signal = column(table, "time"), column(table, name)
-    result = {}
-    for start, stop, weights in code_segments(table, threshold):
-        if stop - guard - start < cycles / freq + settle:
-            continue
-        result[weights] = phasor(time, signal, freq, stop - guard, cycles)
-    return result
+    return {weights: phasor(time, signal, freq, stop, cycles)
+            for stop, weights in measured_windows(table, freq, threshold, cycles)}
 
 
-def code_edge_errors(table, name, freq, threshold, cycles=4, guard=0.1e-9, settle=2e-9, reference=(15, 0)):
+def code_edge_errors(table, name, freq, threshold, cycles=4, reference=(15, 0)):
     """Worst of the rising and falling edge phase errors of each code, as {weights: degrees}."""
     time, signal = column(table, "time"), column(table, name)
-    edges = {}
-    for start, stop, weights in code_segments(table, threshold):
-        if stop - guard - start >= cycles / freq + settle:
-            edges[weights] = edge_phases(time, signal, freq, stop - guard, cycles)
+    edges = {weights: edge_phases(time, signal, freq, stop, cycles)
+             for stop, weights in measured_windows(table, freq, threshold, cycles)}
     if reference not in edges:
         raise MeasureError(f"reference code {reference} was not measured")
     errors = {}
