@@ -81,13 +81,11 @@ def edge_phases(time, signal, freq, stop, cycles):
     start = stop - cycles / freq
     result = []
     for rising, target in ((True, -90.0), (False, 90.0)):
-        above = signal > 0
-        edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising)) + 1
-        edges = edges[(time[edges] > start) & (time[edges] <= stop)]
-        if len(edges) < cycles - 1:
-            raise MeasureError(f"{len(edges)} {'rising' if rising else 'falling'} edges in {cycles} cycles")
-        crossings = time[edges - 1] - signal[edges - 1] * (time[edges] - time[edges - 1]) / (signal[edges] - signal[edges - 1])
-        angles = np.radians(target - 360.0 * freq * crossings)
+        edges, times = crossings(time, signal, 0.0, rising)
+        times = times[(time[edges] > start) & (time[edges] <= stop)]
+        if len(times) < cycles - 1:
+            raise MeasureError(f"{len(times)} {'rising' if rising else 'falling'} edges in {cycles} cycles")
+        angles = np.radians(target - 360.0 * freq * times)
         result.append(math.degrees(np.angle(np.mean(np.exp(1j * angles)))))
     return tuple(result)
 
@@ -194,15 +192,21 @@ def code_phase_errors(phasors, reference=(15, 0)):
 
 # wake-up
 
-def crossing(time, signal, level, rising, after=0.0):
-    """First time after `after` that the signal passes level in the given direction."""
+def crossings(time, signal, level, rising):
+    """Sample index after each crossing of level in the given direction, and its interpolated time."""
     above = signal > level
     edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising)) + 1
-    edges = edges[time[edges] > after]
-    if not len(edges):
+    before = edges - 1
+    return edges, time[before] + (level - signal[before]) * (time[edges] - time[before]) / (signal[edges] - signal[before])
+
+
+def crossing(time, signal, level, rising, after=0.0):
+    """First time after `after` that the signal passes level in the given direction."""
+    edges, times = crossings(time, signal, level, rising)
+    times = times[time[edges] > after]
+    if not len(times):
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g}")
-    k = edges[0]
-    return time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1])
+    return times[0]
 
 
 def settling_time(time, signal, freq, start, stop, final, degrees=5.0, decibels=1.0):
