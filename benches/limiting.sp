@@ -33,14 +33,8 @@ let off_word = best_word + 1
 if best_word > 14.5
   let off_word = best_word - 1
 end
-let off_b0 = off_word - 2*floor(off_word/2)
-let off_b1 = floor(off_word/2) - 2*floor(off_word/4)
-let off_b2 = floor(off_word/4) - 2*floor(off_word/8)
-let off_b3 = floor(off_word/8)
-alterparam tune_b0 = $&off_b0
-alterparam tune_b1 = $&off_b1
-alterparam tune_b2 = $&off_b2
-alterparam tune_b3 = $&off_b3
+let set_word = off_word
+.include tune_word.inc
 reset
 print off_word
 

@@ -10,10 +10,12 @@ let best_word = 0
 let best_error = 1e9
 let word = 0
 while word < 16
-  let level0 = supply*(word - 2*floor(word/2))
-  let level1 = supply*(floor(word/2) - 2*floor(word/4))
-  let level2 = supply*(floor(word/4) - 2*floor(word/8))
-  let level3 = supply*floor(word/8)
+  let set_word = word
+.include tune_bits.inc
+  let level0 = supply*tune_bit0
+  let level1 = supply*tune_bit1
+  let level2 = supply*tune_bit2
+  let level3 = supply*tune_bit3
   alter @vtune0[dc] = $&level0
   alter @vtune1[dc] = $&level1
   alter @vtune2[dc] = $&level2
@@ -28,14 +30,8 @@ while word < 16
   destroy all
   let word = word + 1
 end
-let tune_b0 = best_word - 2*floor(best_word/2)
-let tune_b1 = floor(best_word/2) - 2*floor(best_word/4)
-let tune_b2 = floor(best_word/4) - 2*floor(best_word/8)
-let tune_b3 = floor(best_word/8)
-alterparam tune_b0 = $&tune_b0
-alterparam tune_b1 = $&tune_b1
-alterparam tune_b2 = $&tune_b2
-alterparam tune_b3 = $&tune_b3
+let set_word = best_word
+.include tune_word.inc
 if mismatch_run > 0.5
   alterparam MC_MM_SWITCH = 1
 end
