@@ -13,6 +13,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 
 import matplotlib
 
@@ -22,7 +23,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 
-VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98}
+with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "phase_rotator.limits.toml"), "rb") as limits:
+    VDD = {corner["name"]: corner["vdd"] for corner in tomllib.load(limits)["corner"]}
 
 
 def point(folder):

@@ -68,7 +68,7 @@ def table(report, rows, pending, name="phase_rotator"):
         "|---|---|---|---|---|---|",
     ]
     for row_name, row in rows.items():
-        limit = " ".join(f"{word} {row[key]}" for word, key in (("min", "min"), ("max", "max")) if key in row)
+        limit = " ".join(f"{key} {row[key]}" for key in ("min", "max") if key in row)
         limit = (limit + f" {row.get('unit', '')}").strip() if limit else "none"
         item = items.get(row_name)
         stretch = next((note for note in notes if note.startswith(f"stretch row {row_name},")), None)
