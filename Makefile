@@ -1,23 +1,34 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/rtl/wake_sequencer.spice
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+
+# benches call python3 in their post scripts, so signoff runs with the venv first on PATH
+WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 
 .PHONY: all main test clean
 
-all: $(SEQUENCER)
+all: $(VENV)/ready $(SEQUENCER)
+
+# Debian's python3 refuses pip installs outside a venv (PEP 668)
+$(VENV)/ready: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 build/rtl/wake_sequencer.json: rtl/wake_sequencer.sv rtl/synth.tcl
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 
-$(SEQUENCER): build/rtl/wake_sequencer.json tools/netlist_to_spice.py
-	python3 tools/netlist_to_spice.py build/rtl/wake_sequencer.json -o $@
+$(SEQUENCER): build/rtl/wake_sequencer.json tools/netlist_to_spice.py $(VENV)/ready
+	$(PYTHON) tools/netlist_to_spice.py build/rtl/wake_sequencer.json -o $@
 
 main: all
-	signoff sim signoff/phase_rotator.toml rotate --corner tt
+	$(WITH_VENV) signoff sim signoff/phase_rotator.toml rotate --corner tt
 
 test: all
-	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec

@@ -55,6 +55,12 @@ the corners and samples of each row, from `signoff run signoff/phase_rotator.tom
 | `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner, printing its figures |
 | `make test` | builds everything, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` |
 
+On a fresh machine both commands first make a Python virtual environment in `build/venv` (with access
+to the system's packages) and install `requirements.txt` into it, because Debian's own `python3`
+refuses `pip install` outside one. The unit tests and the benches' measurement scripts then run in
+that environment. `.ci/run` installs `make` and `python3-venv` from Debian where they are missing,
+checks that the other tools are present, and calls `make all` and `make test`.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, which lists what is still unmet or not built, with its reason.
 
@@ -90,7 +96,8 @@ in place of `pd`, `ctl_clk` and `ready`. Testbenches join it to the sequencer's 
 
 ## Tools
 
-The flow needs ngspice 45, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT` (sky130A with
-sky130_fd_pr and sky130_fd_sc_hd), Python 3 with numpy, scipy, matplotlib and pytest, GNU make, and
-`signoff`, the project's sign-off command, which judges the testbench figures against the locked
-limits. `.ci/run` installs the Python packages and checks that the other tools are present.
+The flow needs ngspice 45, Yosys with `read_slang`, Magic, Netgen and KLayout, the SKY130 PDK under
+`$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), Python 3 with its `venv` module, GNU make,
+and `signoff`, the project's sign-off command, which judges the testbench figures against the locked
+limits. The Python packages (numpy, scipy, matplotlib, pytest and klayout) come from
+`requirements.txt` into `build/venv`.
