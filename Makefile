@@ -6,9 +6,15 @@ PYTHON := $(VENV)/bin/python3
 # benches call python3 in their post scripts, so signoff runs with the venv first on PATH
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all main test clean
+# the drawn core needs the klayout module: the tool's own python, else the venv's
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 
-all: $(VENV)/ready $(SEQUENCER)
+.PHONY: all main test clean layout
+
+all: $(VENV)/ready $(SEQUENCER) layout
+
+layout: | $(VENV)/ready
+	$(LAYOUT_PYTHON) layout/front_end.py build/layout doc/plots/front_end_layout.png
 
 # Debian's python3 refuses pip installs outside a venv (PEP 668)
 $(VENV)/ready: requirements.txt
