@@ -90,6 +90,25 @@ def edge_phases(time, signal, freq, stop, cycles):
     return tuple(result)
 
 
+def edge_settling_time(time, signal, freq, start, stop, degrees, cycles=4):
+    """Time after start from which every rising and every falling zero crossing up to stop lies
+    within `degrees` of the edge phase of the last `cycles` whole cycles."""
+    final = dict(zip((True, False), edge_phases(time, signal, freq, stop, cycles)))
+    events = []
+    for rising, target in ((True, -90.0), (False, 90.0)):
+        edges, times = crossings(time, signal, 0.0, rising)
+        keep = (time[edges] > start) & (time[edges] <= stop)
+        for moment in times[keep]:
+            events.append((moment, abs(wrap_deg(target - 360.0 * freq * moment - final[rising]))))
+    events.sort()
+    if not events or events[-1][1] > degrees:
+        raise MeasureError(f"the edges have not settled within {degrees} deg by {stop:.4g} s")
+    first_good = len(events)
+    while first_good > 0 and events[first_good - 1][1] <= degrees:
+        first_good -= 1
+    return events[first_good][0] - start
+
+
 def phase_deg(value):
     return math.degrees(np.angle(value))
 
@@ -164,17 +183,52 @@ def code_phasors(table, name, freq, threshold, cycles=4):
 def code_edge_errors(table, name, freq, threshold, cycles=4, reference=(15, 0)):
     """Worst of the rising and falling edge phase errors of each code, as {weights: degrees}."""
     time, signal = column(table, "time"), column(table, name)
-    edges = {weights: edge_phases(time, signal, freq, stop, cycles)
-             for stop, weights in measured_windows(table, freq, threshold, cycles)}
-    if reference not in edges:
+    windows = measured_windows(table, freq, threshold, cycles)
+    if reference not in [weights for _, weights in windows]:
         raise MeasureError(f"reference code {reference} was not measured")
+    edges = {}
+    for stop, weights in windows:
+        try:
+            edges[weights] = edge_phases(time, signal, freq, stop, cycles)
+        except MeasureError:
+            # an output that stays on one side of zero has no edge to place
+            if weights == reference:
+                raise
+            edges[weights] = None
     errors = {}
     for weights, phases in edges.items():
         if weights == (0, 0):
             continue
+        if phases is None:
+            errors[weights] = 180.0
+            continue
         angle = code_angle_deg(weights) - code_angle_deg(reference)
         errors[weights] = worst(wrap_deg(phase - base - angle) for phase, base in zip(phases, edges[reference]))
     return errors
+
+
+RING = (13.0, 15.3)
+SMALL = ((1, 0), (0, 1), (1, 1), (-1, -1))
+
+
+def code_settling_ns(table, name, freq, threshold, degrees=1.0, cycles=4):
+    """Longest time from a code change to the output's edges staying within `degrees` of their
+    final phase, over every code step with edges, in ns."""
+    time, signal = column(table, "time"), column(table, name)
+    steps = [(start, stop - 0.1e-9, weights) for start, stop, weights in code_segments(table, threshold)[1:]
+             if stop - 0.1e-9 - start >= cycles / freq + 2e-9]
+    if not steps:
+        raise MeasureError("no code step to settle")
+    times = []
+    for start, stop, weights in steps:
+        try:
+            edge_phases(time, signal, freq, stop, cycles)
+        except MeasureError:
+            continue
+        times.append(edge_settling_time(time, signal, freq, start, stop, degrees, cycles))
+    if not times:
+        raise MeasureError("no code step has edges")
+    return 1e9 * max(times)
 
 
 def code_phase_errors(phasors, reference=(15, 0)):
@@ -279,19 +333,44 @@ def limiting(folder, freq):
     }
 
 
+def code_label(weights):
+    i, q = weights
+    return f"{'m' if i < 0 else ''}{abs(i)}_{'m' if q < 0 else ''}{abs(q)}"
+
+
 def codes(folder, freq, vdd):
     table = read_table(os.path.join(folder, "codes.txt"))
     figures = {}
+    phasors = {}
     for name, label in (("vout", "phase_error_deg"), ("vmod", "modulator_phase_error_deg")):
-        errors = code_phase_errors(code_phasors(table, name, freq, vdd / 2))
-        if len(errors) < 16:
-            raise MeasureError(f"{len(errors)} codes measured on {name}, 16 expected")
-        for (i, q), error in sorted(errors.items()):
+        phasors[name] = code_phasors(table, name, freq, vdd / 2)
+        errors = code_phase_errors(phasors[name])
+        if len(errors) < 18:
+            raise MeasureError(f"{len(errors)} codes measured on {name}, 18 expected")
+        for weights, error in sorted(errors.items()):
             if name == "vout":
-                figures[f"code_{'m' if i < 0 else ''}{abs(i)}_{'m' if q < 0 else ''}{abs(q)}_deg"] = error
+                figures[f"code_{code_label(weights)}_deg"] = error
         figures[label] = abs(worst(errors.values()))
     edges = code_edge_errors(table, "vout", freq, vdd / 2)
+    for weights, error in sorted(edges.items()):
+        figures[f"edge_{code_label(weights)}_deg"] = error
+    ring = [error for weights, error in edges.items() if RING[0] <= math.hypot(*weights) <= RING[1]]
+    small = [edges[weights] for weights in SMALL if weights in edges]
+    if len(ring) < 12 or len(small) < len(SMALL):
+        raise MeasureError(f"{len(ring)} ring codes and {len(small)} small codes measured, 12 and 4 expected")
     figures["edge_error_deg"] = abs(worst(edges.values()))
+    figures["ring_edge_error_deg"] = abs(worst(ring))
+    figures["small_edge_error_deg"] = abs(worst(small))
+    phasors["vfilter"] = code_phasors(table, "vfilter", freq, vdd / 2)
+    spread = {}
+    for name, values in phasors.items():
+        if (15, 15) not in values or (1, 1) not in values:
+            raise MeasureError(f"codes (15, 15) and (1, 1) are needed on {name}")
+        spread[name] = abs(values[(15, 15)]) / abs(values[(1, 1)])
+    # loss of gain from (1, 1) to (15, 15) after the modulator, at the filter output and at the output
+    figures["makeup_compression_pct"] = 100.0 * (1.0 - spread["vfilter"] / spread["vmod"])
+    figures["compression_pct"] = 100.0 * (1.0 - spread["vout"] / spread["vmod"])
+    figures["code_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2)
     return figures
 
 
@@ -306,7 +385,9 @@ def rotate(folder, freq, vdd):
         raise MeasureError("no code segment holds the release of pd")
     _, stop, _ = wake[0]
     final = phasor(time, out, freq, stop - 0.1e-9, 4)
-    settled = settling_time(time, out, freq, released, stop - 0.1e-9, final)
+    # a coupling's offset settles without showing in the fundamental, so the edges count too
+    settled = max(settling_time(time, out, freq, released, stop - 0.1e-9, final),
+                  released + edge_settling_time(time, out, freq, released, stop - 0.1e-9, 5.0))
     errors = code_phase_errors(code_phasors(table, "vout", freq, vdd / 2))
     if len(errors) < 8:
         raise MeasureError(f"{len(errors)} codes measured after wake-up, 8 expected")

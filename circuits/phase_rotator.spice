@@ -7,7 +7,9 @@ xbias iref en_bias en_front en_back ib_rx ib_amp ib_mod ib_buf vdd vss bias_gate
 xrx clk_p clk_n rx_p rx_n ib_rx vdd vss clock_receiver
 xfe rx_p rx_n t3 t2 t1 t0 ip in qp qn ib_amp vdd vss front_end
 xmod ip in qp qn c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 mod_p mod_n ib_mod vdd vss vector_modulator
-xbuf mod_p mod_n out_p out_n ib_buf vdd vss output_buffer
+* three poles on the word and two gain stages, biased from the buffer's diode
+xfilter mod_p mod_n filter_p filter_n t3 t2 t1 t0 ib_buf vdd vss summing_filter
+xbuf filter_p filter_n out_p out_n ib_buf vdd vss output_buffer
 
 * wire estimates, bias lines about 150 um and block joins about 60 um
 cw_ib_rx ib_rx vss 15f
@@ -22,5 +24,7 @@ cw_qp qp vss 6f
 cw_qn qn vss 6f
 cw_mod_p mod_p vss 6f
 cw_mod_n mod_n vss 6f
+cw_filter_p filter_p vss 6f
+cw_filter_n filter_n vss 6f
 
 .ends phase_rotator

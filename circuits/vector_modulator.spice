@@ -64,15 +64,8 @@ xmi1on on_i1 c5 tail_i1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xmi1off off_i1 c5b tail_i1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
 xmi1park on_i1 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pair, one 2 um instance a unit, 0.19 V left for the tail at ss
-xmi1p1 outn igp on_i1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi1n1 outp ign on_i1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* neutralizers, copies of the pair with the source on vdd, so they never conduct
-xmi1xp1 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi1xn1 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy pair, copies of the pair
-xmi1dp1 outn vcm off_i1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi1dn1 outp vcm off_i1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* units, one instance each for mismatch
+xunit_i1_1 outp outn igp ign vcm on_i1 off_i1 vdd vss tree_unit
 
 * I tree of 2
 * tail, 24 um a unit
@@ -82,21 +75,9 @@ xmi2on on_i2 c6 tail_i2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 xmi2off off_i2 c6b tail_i2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
 xmi2park on_i2 c6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pair, one 2 um instance a unit, 0.19 V left for the tail at ss
-xmi2p1 outn igp on_i2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2n1 outp ign on_i2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2p2 outn igp on_i2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2n2 outp ign on_i2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* neutralizers, copies of the pair with the source on vdd, so they never conduct
-xmi2xp1 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2xn1 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2xp2 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2xn2 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy pair, copies of the pair
-xmi2dp1 outn vcm off_i2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2dn1 outp vcm off_i2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2dp2 outn vcm off_i2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2dn2 outp vcm off_i2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* units, one instance each for mismatch
+xunit_i2_1 outp outn igp ign vcm on_i2 off_i2 vdd vss tree_unit
+xunit_i2_2 outp outn igp ign vcm on_i2 off_i2 vdd vss tree_unit
 
 * I tree of 4
 * tail, 24 um a unit
@@ -106,33 +87,11 @@ xmi4on on_i4 c7 tail_i4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 
 xmi4off off_i4 c7b tail_i4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
 xmi4park on_i4 c7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pair, one 2 um instance a unit, 0.19 V left for the tail at ss
-xmi4p1 outn igp on_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4n1 outp ign on_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4p2 outn igp on_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4n2 outp ign on_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4p3 outn igp on_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4n3 outp ign on_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4p4 outn igp on_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4n4 outp ign on_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* neutralizers, copies of the pair with the source on vdd, so they never conduct
-xmi4xp1 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4xn1 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4xp2 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4xn2 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4xp3 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4xn3 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4xp4 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4xn4 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy pair, copies of the pair
-xmi4dp1 outn vcm off_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4dn1 outp vcm off_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4dp2 outn vcm off_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4dn2 outp vcm off_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4dp3 outn vcm off_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4dn3 outp vcm off_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4dp4 outn vcm off_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi4dn4 outp vcm off_i4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* units, one instance each for mismatch
+xunit_i4_1 outp outn igp ign vcm on_i4 off_i4 vdd vss tree_unit
+xunit_i4_2 outp outn igp ign vcm on_i4 off_i4 vdd vss tree_unit
+xunit_i4_3 outp outn igp ign vcm on_i4 off_i4 vdd vss tree_unit
+xunit_i4_4 outp outn igp ign vcm on_i4 off_i4 vdd vss tree_unit
 
 * I tree of 8
 * tail, 24 um a unit
@@ -142,57 +101,15 @@ xmi8on on_i8 c8 tail_i8 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 
 xmi8off off_i8 c8b tail_i8 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
 xmi8park on_i8 c8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pair, one 2 um instance a unit, 0.19 V left for the tail at ss
-xmi8p1 outn igp on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8n1 outp ign on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8p2 outn igp on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8n2 outp ign on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8p3 outn igp on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8n3 outp ign on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8p4 outn igp on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8n4 outp ign on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8p5 outn igp on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8n5 outp ign on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8p6 outn igp on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8n6 outp ign on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8p7 outn igp on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8n7 outp ign on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8p8 outn igp on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8n8 outp ign on_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* neutralizers, copies of the pair with the source on vdd, so they never conduct
-xmi8xp1 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xn1 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xp2 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xn2 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xp3 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xn3 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xp4 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xn4 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xp5 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xn5 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xp6 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xn6 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xp7 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xn7 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xp8 outn ign vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8xn8 outp igp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy pair, copies of the pair
-xmi8dp1 outn vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dn1 outp vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dp2 outn vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dn2 outp vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dp3 outn vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dn3 outp vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dp4 outn vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dn4 outp vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dp5 outn vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dn5 outp vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dp6 outn vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dn6 outp vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dp7 outn vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dn7 outp vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dp8 outn vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi8dn8 outp vcm off_i8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* units, one instance each for mismatch
+xunit_i8_1 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
+xunit_i8_2 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
+xunit_i8_3 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
+xunit_i8_4 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
+xunit_i8_5 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
+xunit_i8_6 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
+xunit_i8_7 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
+xunit_i8_8 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
 
 * Q polarity selector
 * 48 um, about 200 Ohm on, so the tree gate load moves the phase little
@@ -212,15 +129,8 @@ xmq1on on_q1 c0 tail_q1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xmq1off off_q1 c0b tail_q1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
 xmq1park on_q1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pair, one 2 um instance a unit, 0.19 V left for the tail at ss
-xmq1p1 outn qgp on_q1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq1n1 outp qgn on_q1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* neutralizers, copies of the pair with the source on vdd, so they never conduct
-xmq1xp1 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq1xn1 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy pair, copies of the pair
-xmq1dp1 outn vcm off_q1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq1dn1 outp vcm off_q1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* units, one instance each for mismatch
+xunit_q1_1 outp outn qgp qgn vcm on_q1 off_q1 vdd vss tree_unit
 
 * Q tree of 2
 * tail, 24 um a unit
@@ -230,21 +140,9 @@ xmq2on on_q2 c1 tail_q2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 xmq2off off_q2 c1b tail_q2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
 xmq2park on_q2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pair, one 2 um instance a unit, 0.19 V left for the tail at ss
-xmq2p1 outn qgp on_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2n1 outp qgn on_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2p2 outn qgp on_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2n2 outp qgn on_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* neutralizers, copies of the pair with the source on vdd, so they never conduct
-xmq2xp1 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2xn1 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2xp2 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2xn2 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy pair, copies of the pair
-xmq2dp1 outn vcm off_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2dn1 outp vcm off_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2dp2 outn vcm off_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2dn2 outp vcm off_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* units, one instance each for mismatch
+xunit_q2_1 outp outn qgp qgn vcm on_q2 off_q2 vdd vss tree_unit
+xunit_q2_2 outp outn qgp qgn vcm on_q2 off_q2 vdd vss tree_unit
 
 * Q tree of 4
 * tail, 24 um a unit
@@ -254,33 +152,11 @@ xmq4on on_q4 c2 tail_q4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 
 xmq4off off_q4 c2b tail_q4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
 xmq4park on_q4 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pair, one 2 um instance a unit, 0.19 V left for the tail at ss
-xmq4p1 outn qgp on_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4n1 outp qgn on_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4p2 outn qgp on_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4n2 outp qgn on_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4p3 outn qgp on_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4n3 outp qgn on_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4p4 outn qgp on_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4n4 outp qgn on_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* neutralizers, copies of the pair with the source on vdd, so they never conduct
-xmq4xp1 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4xn1 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4xp2 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4xn2 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4xp3 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4xn3 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4xp4 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4xn4 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy pair, copies of the pair
-xmq4dp1 outn vcm off_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4dn1 outp vcm off_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4dp2 outn vcm off_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4dn2 outp vcm off_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4dp3 outn vcm off_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4dn3 outp vcm off_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4dp4 outn vcm off_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4dn4 outp vcm off_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* units, one instance each for mismatch
+xunit_q4_1 outp outn qgp qgn vcm on_q4 off_q4 vdd vss tree_unit
+xunit_q4_2 outp outn qgp qgn vcm on_q4 off_q4 vdd vss tree_unit
+xunit_q4_3 outp outn qgp qgn vcm on_q4 off_q4 vdd vss tree_unit
+xunit_q4_4 outp outn qgp qgn vcm on_q4 off_q4 vdd vss tree_unit
 
 * Q tree of 8
 * tail, 24 um a unit
@@ -290,57 +166,15 @@ xmq8on on_q8 c3 tail_q8 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 
 xmq8off off_q8 c3b tail_q8 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
 xmq8park on_q8 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pair, one 2 um instance a unit, 0.19 V left for the tail at ss
-xmq8p1 outn qgp on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8n1 outp qgn on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8p2 outn qgp on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8n2 outp qgn on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8p3 outn qgp on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8n3 outp qgn on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8p4 outn qgp on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8n4 outp qgn on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8p5 outn qgp on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8n5 outp qgn on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8p6 outn qgp on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8n6 outp qgn on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8p7 outn qgp on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8n7 outp qgn on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8p8 outn qgp on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8n8 outp qgn on_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* neutralizers, copies of the pair with the source on vdd, so they never conduct
-xmq8xp1 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xn1 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xp2 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xn2 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xp3 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xn3 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xp4 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xn4 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xp5 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xn5 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xp6 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xn6 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xp7 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xn7 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xp8 outn qgn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8xn8 outp qgp vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy pair, copies of the pair
-xmq8dp1 outn vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dn1 outp vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dp2 outn vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dn2 outp vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dp3 outn vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dn3 outp vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dp4 outn vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dn4 outp vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dp5 outn vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dn5 outp vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dp6 outn vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dn6 outp vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dp7 outn vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dn7 outp vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dp8 outn vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8dn8 outp vcm off_q8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* units, one instance each for mismatch
+xunit_q8_1 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
+xunit_q8_2 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
+xunit_q8_3 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
+xunit_q8_4 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
+xunit_q8_5 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
+xunit_q8_6 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
+xunit_q8_7 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
+xunit_q8_8 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
 
 * wire estimate
 cvcm vcm vss 10f

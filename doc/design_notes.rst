@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level version was built, with its cause and
-the fix. Figures come from the runs named beside them.
+Each entry is a failure met while the macro was built and drawn, with its cause and the fix. Figures
+come from the runs named beside them.
 
 Front end
 ---------
@@ -104,6 +104,66 @@ ready before the output settles
    counts as the first edge, so with eight cycles after ``en_back`` the ready output rose 145.8 ns after
    the release (ngspice, tt, sequencer netlist), before the 150 ns that the output may take to settle.
    ready is taken nine cycles after ``en_back``.
+
+Layout
+------
+
+Resistor implant too narrow
+   A 0.35 um res_high_po drawn with an RPM box of its own failed rpm.1a (1.27 um minimum width), and
+   neighbouring boxes failed rpm.2 (0.84 um spacing). One RPM box covers each row of resistors.
+
+Contact enclosure
+   Local interconnect drawn exactly over the source and drain strips failed li.5 (0.08 um enclosure).
+   The strips extend 0.03 um past the diffusion.
+
+Via pads
+   Via-stack pads of 0.4 um that reach metal 3 failed m3.6 (0.24 um2 minimum area). They are 0.5 um.
+
+Merged vias in the amplifier
+   The tail-drain and pair-source vias on one strap merged and failed via.1a_b. They land in two
+   rows of the strap, at 14.5 and 15.0 um.
+
+Latch-up distance
+   The amplifier pairs lay more than 15 um from a substrate tap (Magic's LU.2). A second tap strip runs
+   between the tail strap and the pair gates.
+
+Core overlaps
+   The Q amplifier overlapped the 2 pF decoupling MIM of the filter, and the bias feeds came within
+   1.2 um of the level MIM (capm.2b and capm.11). The decoupling MIM sits under the banks and the
+   feeds moved 0.3 um toward the filter.
+
+Extracted quadrature
+   The wiring between the source and drain of each bank switch couples about 1 fF per finger from an
+   off segment's mid node to its drive, and in the I banks that path bypasses the shunt capacitor.
+   The filter alone gave 88.8 degrees between I and Q at the best word against 89.76 on the schematic
+   (tt), and in the chain quadrature moved from -0.85 to -1.26 degrees at tt and from -0.47 to -2.63
+   degrees at ff_cold (frontend testbench, 1.0 GHz). Joining the sources on a strap of their own
+   changed nothing (7.68 to 7.76 fF), because the coupling sits inside the device. Switch strips of
+   0.5 um took it to 5.96 fF, and the output tracks were ordered vcm, ip, qn, vcm, qp, in, vcm, which
+   puts about 12 fF between each output and the opposite-sign output of the other axis and turns I and
+   Q about 1 degree apart. The extracted chain then gives -0.28, +0.72 and -1.03 degrees at tt, ss_hot
+   and ff_cold.
+
+Unequal output loads
+   The first track order put 34 fF between each I output and vcm but 1.8 fF between each Q output and
+   vcm. vcm tracks now run on both sides of the output tracks.
+
+Harmonic filter buffer gates open
+   LVS left each gate of the buffer pair alone on its net, because the metal 1 lead from each gate
+   bar stopped 0.03 um short of the bar's own metal. The lead runs 0.5 um into the bar.
+
+Harmonic filter well taps
+   Five points in the middle of the 31 um buffer pair lay more than 15 um from a well tap (Magic's
+   LU.3). Tap strips run below and above the pair, joined to the side taps, which also evened the
+   coupling of the two gate bars to the tail node (15.5 and 16.0 fF).
+
+Harmonic filter capacitor spacing
+   The metal 3 of a via stack to a shunt capacitor's top plate sat 1.25 um from the MIM, against
+   1.34 um for capm.11. The capacitors sit 2.0 um above the top track.
+
+Harmonic filter pole coupling
+   Adjacent p and n pole tracks coupled 12.7 to 12.9 fF, which counts twice on a differential pole.
+   A vss track runs between the p and n tracks of each row.
 
 Testbenches
 -----------

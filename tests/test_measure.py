@@ -34,14 +34,15 @@ def code_waveforms(codes, segment, errors, vdd=1.8, freq=FREQ, amplitude=0.2):
     phase = np.array([math.radians(measure.code_angle_deg(codes[k]) + errors.get(codes[k], 0.0)) for k in index])
     columns = {"time": time, "vout": amplitude * np.cos(2 * np.pi * freq * time + phase + 0.7)}
     columns["vmod"] = columns["vout"].copy()
+    columns["vfilter"] = columns["vout"].copy()
     levels = np.array([bits_of(codes[k]) for k in index])
     for position, bit in enumerate(range(9, -1, -1)):
         columns[f"c{bit}"] = vdd * levels[:, position]
     return columns
 
 
-SIXTEEN = [(15, 0), (13, 8), (8, 13), (0, 15), (-8, 13), (-13, 8), (-15, 0), (-13, -8),
-           (-8, -13), (0, -15), (8, -13), (13, -8), (1, 0), (0, 1), (1, 1), (-1, -1)]
+EIGHTEEN = [(15, 0), (13, 8), (8, 13), (0, 15), (-8, 13), (-13, 8), (-15, 0), (-13, -8),
+            (-8, -13), (0, -15), (8, -13), (13, -8), (1, 0), (0, 1), (15, 15), (-15, -15), (1, 1), (-1, -1)]
 
 
 def test_phasor_known_amplitude_and_phase():
@@ -86,7 +87,7 @@ def test_code_weights_sign_and_bit_order():
 
 
 def test_codes_bench_finds_the_planted_error(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(SIXTEEN, 10e-9, {(13, 8): 2.5, (1, 0): -1.5}))
+    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(13, 8): 2.5, (1, 0): -1.5}))
     figures = measure.codes(str(tmp_path), FREQ, 1.8)
     assert abs(figures["phase_error_deg"] - 2.5) < 0.2
     assert abs(figures["code_13_8_deg"] - 2.5) < 0.2
@@ -95,12 +96,12 @@ def test_codes_bench_finds_the_planted_error(tmp_path):
 
 
 def test_codes_bench_larger_error_of_other_sign_wins(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(SIXTEEN, 10e-9, {(13, 8): 2.5, (1, 0): -3.5}))
+    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(13, 8): 2.5, (1, 0): -3.5}))
     assert abs(measure.codes(str(tmp_path), FREQ, 1.8)["phase_error_deg"] - 3.5) < 0.2
 
 
 def test_codes_bench_needs_every_code(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(SIXTEEN[:10], 10e-9, {}))
+    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN[:10], 10e-9, {}))
     with pytest.raises(measure.MeasureError):
         measure.codes(str(tmp_path), FREQ, 1.8)
 
@@ -221,6 +222,109 @@ def test_edge_phases_need_edges():
 
 
 def test_codes_bench_reports_edge_error(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(SIXTEEN, 10e-9, {(8, 13): -2.0}))
+    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(8, 13): -2.0}))
     figures = measure.codes(str(tmp_path), FREQ, 1.8)
     assert abs(figures["edge_error_deg"] - 2.0) < 0.3
+
+
+def test_codes_bench_splits_ring_and_small_edges_both_orders(tmp_path):
+    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(8, 13): -2.5, (0, 1): 3.0}))
+    figures = measure.codes(str(tmp_path), FREQ, 1.8)
+    assert abs(figures["ring_edge_error_deg"] - 2.5) < 0.3
+    assert abs(figures["small_edge_error_deg"] - 3.0) < 0.3
+    assert abs(figures["edge_error_deg"] - 3.0) < 0.3
+    assert abs(figures["edge_8_13_deg"] + 2.5) < 0.3
+    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(-13, -8): 3.5, (1, 1): -1.5}))
+    figures = measure.codes(str(tmp_path), FREQ, 1.8)
+    assert abs(figures["ring_edge_error_deg"] - 3.5) < 0.3
+    assert abs(figures["small_edge_error_deg"] - 1.5) < 0.3
+    assert abs(figures["edge_error_deg"] - 3.5) < 0.3
+
+
+def test_codes_bench_ring_excludes_full_scale_diagonal(tmp_path):
+    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(15, 15): 3.0}))
+    figures = measure.codes(str(tmp_path), FREQ, 1.8)
+    assert figures["ring_edge_error_deg"] < 0.3
+    assert figures["small_edge_error_deg"] < 0.3
+    assert abs(figures["edge_error_deg"] - 3.0) < 0.3
+
+
+def test_codes_bench_small_code_without_edges_counts_half_a_turn(tmp_path):
+    columns = code_waveforms(EIGHTEEN, 10e-9, {})
+    time = columns["time"]
+    held = (time >= 12 * 10e-9) & (time < 13 * 10e-9)
+    columns["vout"] = np.where(held, 0.05, columns["vout"])
+    write_table(tmp_path / "codes.txt", columns)
+    figures = measure.codes(str(tmp_path), FREQ, 1.8)
+    assert figures["small_edge_error_deg"] == 180.0
+    assert figures["ring_edge_error_deg"] < 0.3
+
+
+def test_codes_bench_reference_without_edges_fails(tmp_path):
+    columns = code_waveforms(EIGHTEEN, 10e-9, {})
+    columns["vout"] = np.where(columns["time"] < 10e-9, 0.05, columns["vout"])
+    write_table(tmp_path / "codes.txt", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.codes(str(tmp_path), FREQ, 1.8)
+
+
+def test_codes_bench_needs_the_small_codes(tmp_path):
+    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN[:16] + [(2, 2), (-2, -2)], 10e-9, {}))
+    with pytest.raises(measure.MeasureError):
+        measure.codes(str(tmp_path), FREQ, 1.8)
+
+
+def test_codes_bench_compression_sign(tmp_path):
+    for factor, expected in ((0.95, 5.0), (1.03, -3.0)):
+        columns = code_waveforms(EIGHTEEN, 10e-9, {})
+        time = columns["time"]
+        index = np.minimum((time // 10e-9).astype(int), len(EIGHTEEN) - 1)
+        radius = np.array([math.hypot(*EIGHTEEN[k]) for k in index])
+        columns["vmod"] = columns["vout"] * radius
+        scale = np.where(index == EIGHTEEN.index((15, 15)), factor, 1.0)
+        columns["vfilter"] = columns["vout"] * radius * np.sqrt(scale)
+        columns["vout"] = columns["vout"] * radius * scale
+        write_table(tmp_path / "codes.txt", columns)
+        figures = measure.codes(str(tmp_path), FREQ, 1.8)
+        assert abs(figures["compression_pct"] - expected) < 0.1
+        assert abs(figures["makeup_compression_pct"] - 100 * (1 - math.sqrt(factor))) < 0.1
+
+
+def test_code_settling_of_a_decaying_phase_error(tmp_path):
+    # the code after (13, 8) starts 10 deg off and decays with 2 ns, within 1 deg after 2 ns * ln 10
+    columns = code_waveforms(EIGHTEEN, 12e-9, {})
+    time = columns["time"]
+    start = 2 * 12e-9
+    error = np.where((time >= start) & (time < start + 12e-9), 10.0 * np.exp(-(time - start) / 2e-9), 0.0)
+    phase = np.radians(np.array([measure.code_angle_deg(EIGHTEEN[k])
+                                 for k in np.minimum((time // 12e-9).astype(int), len(EIGHTEEN) - 1)]) + error)
+    columns["vout"] = 0.2 * np.cos(2 * np.pi * FREQ * time + phase + 0.7)
+    write_table(tmp_path / "codes.txt", columns)
+    settling = measure.codes(str(tmp_path), FREQ, 1.8)["code_settling_ns"]
+    assert 4.3 < settling < 5.2
+
+
+def test_edge_settling_needs_both_edges():
+    # a decaying offset moves the rising and falling edges apart; 0.2 of the amplitude within
+    # sin(1 deg) after 3 ns * ln(0.2 / sin(1 deg)) = 7.2 ns
+    time = np.arange(0, 40e-9, STEP)
+    wave = np.cos(2 * np.pi * FREQ * time) + 0.2 * np.exp(-time / 3e-9)
+    settling = measure.edge_settling_time(time, wave, FREQ, 0.0, 39.9e-9, 1.0)
+    assert 6.7e-9 < settling < 7.8e-9
+    with pytest.raises(measure.MeasureError):
+        measure.edge_settling_time(time, wave, FREQ, 0.0, 6e-9, 1.0)
+
+
+def test_rotate_bench_waits_for_the_edges(tmp_path):
+    codes = [(15, 0), (11, 11), (0, 15), (-11, 11), (-15, 0), (-11, -11), (0, -15), (11, -11)]
+    columns = code_waveforms([codes[0]] * 10 + codes[1:], 20e-9, {})
+    time = columns["time"]
+    awake = time >= 30e-9
+    # full amplitude at once, with an offset of 0.2 of it that decays with 10 ns:
+    # edges within 5 deg after 10 ns * ln(0.2 / sin(5 deg)) = 8.3 ns
+    columns["vout"] = np.where(awake, columns["vout"] + 0.04 * np.exp(-(time - 30e-9) / 10e-9), 0.0)
+    columns["pd"] = np.where(time < 30e-9, 1.8, 0.0)
+    columns["ready"] = np.where(time < 155e-9, 0.0, 1.8)
+    write_table(tmp_path / "rotate.txt", columns)
+    figures = measure.rotate(str(tmp_path), FREQ, 1.8)
+    assert 7.8 < figures["wake_ns"] < 9.3

@@ -4,8 +4,9 @@
 Usage: python3 tools/plots.py [RUNS] [OUT]
 
 RUNS defaults to build/signoff/phase_rotator/spec and OUT to doc/plots. Writes code_phase.png (phase
-error of the sixteen codes at each corner and frequency of the codes testbench) and wake_up.png (the
-output of the rotate testbench at the typical corner after pd is released).
+error of the fundamental of each code at each corner and frequency of the codes testbench),
+code_edges.png (zero-crossing error of each code, one panel a frequency) and wake_up.png (the output
+of the rotate testbench at the typical corner after pd is released). Mismatch samples are left out.
 """
 
 import glob
@@ -34,18 +35,27 @@ def point(folder):
     return match["corner"], float(match["freq"])
 
 
-def code_phase(runs, out):
-    folders = sorted(glob.glob(os.path.join(runs, "codes", "*_freq_*")))
+def nominal_runs(runs, bench):
+    folders = sorted(folder for folder in glob.glob(os.path.join(runs, bench, "*_freq_*"))
+                     if "_sample_" not in os.path.basename(folder))
     if not folders:
-        raise SystemExit(f"plots: no codes runs under {runs}")
+        raise SystemExit(f"plots: no nominal {bench} runs under {runs}")
+    return folders
+
+
+def by_angle(errors):
+    codes = sorted(errors, key=lambda weights: math.atan2(weights[1], weights[0]) % (2 * math.pi))
+    return [math.degrees(math.atan2(q, i)) % 360 for i, q in codes], [errors[code] for code in codes]
+
+
+def code_phase(runs, out):
+    folders = nominal_runs(runs, "codes")
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for folder in folders:
         corner, freq = point(folder)
         table = measure.read_table(os.path.join(folder, "codes.txt"))
         errors = measure.code_phase_errors(measure.code_phasors(table, "vout", freq, VDD[corner] / 2))
-        codes = sorted(errors, key=lambda weights: math.atan2(weights[1], weights[0]) % (2 * math.pi))
-        angles = [math.degrees(math.atan2(q, i)) % 360 for i, q in codes]
-        axis.plot(angles, [errors[code] for code in codes], marker="o", markersize=3, linewidth=0.8,
+        axis.plot(*by_angle(errors), marker="o", markersize=3, linewidth=0.8,
                   label=f"{corner} {freq / 1e9:.1f} GHz")
     axis.axhline(4, color="k", linewidth=0.8, linestyle="--")
     axis.axhline(-4, color="k", linewidth=0.8, linestyle="--")
@@ -56,6 +66,31 @@ def code_phase(runs, out):
     axis.grid(linewidth=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "code_phase.png"))
+
+
+def code_edges(runs, out):
+    folders = nominal_runs(runs, "codes")
+    frequencies = sorted({point(folder)[1] for folder in folders})
+    figure, axes = plt.subplots(1, len(frequencies), figsize=(7.2, 2.8), dpi=100, sharey=True, squeeze=False)
+    for axis, freq in zip(axes[0], frequencies):
+        for folder in folders:
+            corner, run_freq = point(folder)
+            if run_freq != freq:
+                continue
+            table = measure.read_table(os.path.join(folder, "codes.txt"))
+            errors = measure.code_edge_errors(table, "vout", freq, VDD[corner] / 2)
+            axis.plot(*by_angle(errors), marker="o", markersize=2, linewidth=0.6, label=corner)
+        axis.axhline(4, color="k", linewidth=0.8, linestyle="--")
+        axis.axhline(-4, color="k", linewidth=0.8, linestyle="--")
+        axis.set_title(f"{freq / 1e9:.1f} GHz", fontsize=8)
+        axis.set_xlabel("code angle (deg)", fontsize=8)
+        axis.set_xlim(0, 360)
+        axis.tick_params(labelsize=7)
+        axis.grid(linewidth=0.3)
+    axes[0][0].set_ylabel("edge error (deg)", fontsize=8)
+    axes[0][0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "code_edges.png"))
 
 
 def wake_up(runs, out):
@@ -79,6 +114,7 @@ def main(argv):
     out = argv[2] if len(argv) > 2 else "doc/plots"
     os.makedirs(out, exist_ok=True)
     code_phase(runs, out)
+    code_edges(runs, out)
     wake_up(runs, out)
 
 
