@@ -29,13 +29,15 @@ set tune_q_n = xdut.qn
 .include tune_search.inc
 
 * the receiver's coupling settles within 20 ns, the last 4 ns are measured
-save xdut.ip xdut.in xdut.qp xdut.qn xdut.xfe.filtered_p xdut.xfe.filtered_n vdd xdut.xrx.tail xdut.xfe.xharmonic.buffer_tail
+save xdut.ip xdut.in xdut.qp xdut.qn xdut.xfe.filtered_p xdut.xfe.filtered_n vdd xdut.xrx.tail xdut.rx_p xdut.rx_n xdut.xfe.xharmonic.buffer_tail
 + xdut.xfe.xamplifier_i.tail1 xdut.xfe.xamplifier_i.tail4 xdut.xfe.xamplifier_i.tail6 xdut.xfe.xamplifier_i.tail_out
 tran 20p 24n
 let vi = v(xdut.ip) - v(xdut.in)
 let vq = v(xdut.qp) - v(xdut.qn)
 let vf = v(xdut.xfe.filtered_p) - v(xdut.xfe.filtered_n)
 let headroom_receiver = v(vdd) - v(xdut.xrx.tail)
+* source to the higher of the two drains, so the side nearer triode
+let headroom_receiver_pair = v(xdut.xrx.tail) - (v(xdut.rx_p) + v(xdut.rx_n) + abs(v(xdut.rx_p) - v(xdut.rx_n)))/2
 let headroom_buffer = v(vdd) - v(xdut.xfe.xharmonic.buffer_tail)
 let headroom_stage1 = v(xdut.xfe.xamplifier_i.tail1)
 let headroom_stage4 = v(xdut.xfe.xamplifier_i.tail4)
@@ -43,7 +45,7 @@ let headroom_stage6 = v(xdut.xfe.xamplifier_i.tail6)
 let headroom_output = v(xdut.xfe.xamplifier_i.tail_out)
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.txt vi vq vf headroom_receiver headroom_buffer headroom_stage1 headroom_stage4 headroom_stage6 headroom_output
+wrdata frontend.txt vi vq vf headroom_receiver headroom_receiver_pair headroom_buffer headroom_stage1 headroom_stage4 headroom_stage6 headroom_output
 
 * sine of the same amplitude, nominal runs only
 if mismatch_run < 0.5

@@ -3,10 +3,19 @@
 * 1.5 pF, since the wide pair's gate takes about a quarter of the swing at 0.5 pF
 xc_inp clk_p gate_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xc_inn clk_n gate_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-* 10 kohm gate return to vss. With the 1.5 pF this settles in about 15 ns, and
+* 10 kohm gate returns. With the 1.5 pF this settles in about 15 ns, and
 * the I path carries any step in the receiver output level on to the I amplifier.
-xr_gate_p gate_p vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5
-xr_gate_n gate_n vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+xr_gate_p gate_p gate_level vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+xr_gate_n gate_n gate_level vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+
+* gate level
+* The gates sit near the output common mode, about 0.39 V, because gates at vss
+* left the pair in triode at ff and 100 C. The level settles about 100 ns after
+* wake-up, which moves the receiver phase by under 0.3 deg.
+* 13 uA, a tenth of the diode at a higher Vsd
+xm_level gate_level ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 29 kohm
+xr_level gate_level vss vss sky130_fd_pr__res_high_po w=0.35 l=28
 
 * local diode, 100 uA
 xm_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
