@@ -7,6 +7,15 @@ come from the runs named beside them.
 Front end
 ---------
 
+Receiver pair in triode
+   With its gates returned to vss, the receiver pair kept 0.24 V Vsd against 0.26 V Vdsat at
+   ff_cold, 0.23 V against 0.28 V at ss_hot, and 0.13 V against 0.42 V at ff, 1.98 V, 100 C with high
+   R and C, where its gain at 1 GHz fell to 0.22 (operating point of the receiver and front end). The
+   gates return to about 0.39 V, set by a 13 uA leg of the receiver's diode into 29 kOhm of
+   res_high_po, so the level follows the loads and the mirrored current as the drains do. The minimum
+   pair Vsd over a cycle rose from 0.17 to 0.46 V at ff_cold, 1.0 GHz (frontend testbench). The tail
+   carries 2.11 mA at tt instead of 2.30 mA, and the output common mode is 0.31 V at ss_cold.
+
 Harmonic filter loses the signal
    Two passive sections fed from the 300 Ohm receiver load and loaded by the polyphase filter lost
    about 25 dB at the fundamental and kept only 13.5 dB between the third harmonic and the
@@ -36,6 +45,14 @@ Amplifiers do not limit
    samples, and a residue of 0.66 dB at the filter leaves 0.002 dB at the outputs (limiting
    testbench, tt).
 
+Amplifiers stop limiting with low R at 100 C
+   At ff, 1.62 V, 100 C with low R and C, the harmonic filter passes 27 mVppd at 1.4 GHz and the
+   amplifiers reach only 186 mVppd, with a gain of 7 to 9 against 16 or more at ss_hot. With the word
+   one step off, 0.486 of the residue is left at the amplifier outputs (limiting testbench, 1.4 GHz),
+   and 0.335 at ss with low R and C, 100 C. With a 200 mVppd clock the amplifier level is 103 mVppd.
+   Quadrature and amplitude still hold there (-0.54 to +0.35 deg, under 0.1 dB, nominal). Open, and
+   listed in signoff/pending.
+
 Broken model bin in the amplifier
    Input pairs of w = 6 with nf = 2 at l = 0.15 um drew about an eighth of their current, and at
    ff_cold the run stopped on a negative mobility. The pairs have 4 um fingers (w = 8, nf = 2).
@@ -62,7 +79,9 @@ Edges of the output miss the code angle
    I and Q, followed by a linear stage, brought it to 1.9 to 2.3 degrees at ff_cold but passed only
    0.2 to 0.3 of the fundamental, so the amplifier level fell to 80 to 180 mVppd and the output swing
    at ss, 1.4 GHz to 139 to 249 mVppd, below the specification's 300 mVppd, at 29.6 mW. That version
-   was not taken. The row code_edge_phase stays open.
+   was not taken. The third attempt filters the sum after the trees, where one path serves both
+   axes, with three poles on the tuning word and AC-coupled gain (summing filter below). It gives 1.7
+   to 2.8 degrees at every locked corner and frequency (codes testbench, schematic).
 
 Modulator and buffer
 --------------------
@@ -81,6 +100,58 @@ Modulator tails short
    The tails run at 0.17 V Vds against 0.75 V on their diode and carried about 10% less than planned.
    The diode is narrower than a unit tail (22 um against 24 um) to bring the total back to 3.0 mA at tt.
 
+Summing filter passes too little
+   The first summing filter, built from banks of 0.35 to 5.73 um resistors with MIM capacitors and
+   16 to 32 um gain pairs, kept 0.14 of the fundamental from the modulator to the buffer input (codes
+   testbench, tt, 1.0 GHz). The capacitance of the wide resistors and pairs put the poles near a third
+   of the clock frequency. Every bank resistor is 0.35 um wide, the pairs are 8 um, and only the first
+   pole keeps a MIM capacitor. The output swing at ss, 100 C, 1.4 GHz is 487 mVppd.
+
+Sign changes kick the coupling
+   A sign change leaves a 70 to 100 mV differential glitch at the modulator output. With a coupling
+   time constant of about 5 ns, up to 19 mV of offset remained at the output 6 ns later (ss_hot,
+   1.4 GHz, 8 ns segments), and codes (-8, 13) and (-13, -8) lost their edges. The coupling is 150 fF
+   into 6 kOhm (about 1.2 ns).
+
+Second gain stage tail in triode
+   With the second stage's gates at the first stage's common mode, its tail kept 0.18 V at ss, 100 C
+   (operating point of the filter). A 10 kOhm resistor from vdd raises the bias level halfway to vdd,
+   which leaves about 0.4 V.
+
+Poles over-track the word
+   The second and third poles are formed by a bank into the gate of a gain pair, whose Miller
+   capacitance falls as frequency rises, and the first pole flattens where the modulator's 210 Ohm
+   load takes over from its bank. Over words 0 to 15 at tt the polyphase pole moves 4.2 times, the
+   three summing poles 2.9, 7.3 and 7.2 times (AC sweep of the filter). 20 fF MIM capacitors on poles
+   2 and 3 brought the tracking closer (0.64 to 0.82 and 0.52 to 0.65 of the polyphase pole) but cut
+   the gain at ss_hot, word 15, to 0.78, so the swing would miss. That version was not taken, and the
+   edge rows are met with the poles as they are.
+
+Small codes lose their edges with mismatch
+   The AC coupling removes the offsets of the modulator and the first gain stage, but not those of
+   the second stage and the buffer. In mismatch samples about 36 mV of offset reaches the output,
+   against 17 to 24 mV of signal at codes (1, 0) and (0, 1), so those codes may not cross zero at all
+   (codes testbench, tt, 1.0 GHz, 10 samples). The ring codes hold 1.7 to 3.1 degrees in every
+   sample. The small codes with mismatch are a stretch row.
+
+Swing collapses at low R and C
+   The output swing of code (15, 0) at 1.4 GHz falls to 105 mVppd at ff, 1.62 V, 100 C with low R
+   and C, and to 110 mVppd at ss, 1.62 V, 100 C with low R and C, while the same testbench gives 469
+   to 674 mVppd at ss_cold (swing testbench, crossed corners, 1.4 GHz). Between ss_cold at 0 C and
+   the fast crossing at 100 C the gain from the modulator to the output moves 4.6 times (AC analysis
+   of the filter and buffer on the testbench's word). The poles give 1.5 and 1.24 of this, because
+   they are formed mostly with gate and switch capacitance that does not follow the MIM corner. Each
+   gain stage and the buffer gives 1.3 to 1.4, because the transconductance of the 8 um pairs at
+   0.25 mA falls from 2.8 mS at 0 C to 2.0 mS at 100 C and the loads are 20% lower at low R. The
+   modulator's own output is 1.7 times lower there too. The buffer delivers at most about 1.08 Vppd,
+   so a uniform gain increase is not an option. Three versions were simulated and none was taken. A
+   constant-gm bias for the stages gave 124 mVppd, because the pairs do not follow the reference in
+   temperature. MIM capacitors on poles 2 and 3 with banks at scale 10 and 12 gave 93 mVppd, because
+   each bank's switches load the node before it with about 0.8 of that pole's capacitance. Pairs of
+   16 um at 0.75 mA gave 154 mVppd at 29.4 mW (power testbench, tt). Passing these crossings needs a
+   gain from the modulator to the output that stays within 1.3 to 1.5 times over the corners, or a
+   larger output range. Open, and listed in signoff/pending.
+
 Bias
 ----
 
@@ -88,6 +159,16 @@ Reference starved at ss_cold
    A standard nfet as the series switch of the reference diode dropped 0.6 V at 1.62 V and pushed the
    chip's pfet mirror out of saturation (12 uA instead of 50 uA). The diode, its mirrors and the switch
    are lvt devices, and the switch is 20 um wide, which leaves about 50 mV and 48.9 uA.
+
+Power-down leakage at the fast corner and 100 C
+   In power-down the bias lines pull the gates of the pfet_01v8_lvt current sources to vdd, and at ff
+   and 100 C these leak about 24 nA/um. The macro drew 24.2 uA at 1.62 V and 29.6 uA at 1.98 V
+   (standby testbench), against 0.063 uA at tt. The receiver tail took 9.6 uA, the harmonic-filter
+   buffer tail 4.7 uA and the amplifier tails 9.8 uA, since they mirror the leakage of the feed device
+   about 21 times. Standard-threshold supply switches, off in power-down, brought a scratch copy to
+   2.27 uA, still above 2 uA because of the bias pull-ups and the modulator's selectors. The
+   specification holds power-down current at the typical corner only. Open, and listed in
+   signoff/pending.
 
 Fingered devices
    In some width windows the kit's binned models give a fraction of the current when nf is above 1
@@ -173,6 +254,11 @@ Clock offset on the coupling capacitors
    left a 60 mV offset on the receiver gates that decayed over 15 ns, and a square that began with a
    whole half period high still showed up to 0.4 dB of false mismatch at ss, 100 C and 1.4 GHz. The
    bench clock starts at its mean, a quarter period into its high phase.
+
+Edges measured before they settled
+   At 0.7 GHz four cycles take 5.7 ns, so with 14 ns segments the measured window of the small codes
+   began before the coupling had settled, and the codes testbench stopped with "the edges have not
+   settled" (tt and ss_cold, 0.7 GHz). Each code holds 14 ns plus four cycles.
 
 Mismatch dropped after the word search
    The search turns mismatch off for the word and on again for the transient. The flag that told a

@@ -169,9 +169,11 @@ codes testbench at two corners, and worked the rest by hand.
      - At ff_cold the receiver pair keeps 0.24 V Vsd against 0.26 V Vdsat, because its gates return
        to vss and its drains sit at 0.33 V, so its gain falls to 0.8.
      - low
-     - Open. No row fails and the chain still limits at a 200 mVppd input. Listed in signoff/pending.
-     - frontend and limiting at ff_cold
-     - Rows met.
+     - The gates return to a mirrored level of about 0.39 V that follows the drains over the
+       corners.
+     - frontend at every corner, headroom_receiver_pair_v
+     - Minimum pair Vsd over a cycle 0.46 V at ff_cold and 0.59 V at ss_cold, 1.0 GHz (0.17 and
+       0.25 V before). Rows met.
    * - R4
      - The design notes, the sequencer's comment and the amplifier's comment disagreed with the
        netlists, and the README table lacked the residue_cut row.
