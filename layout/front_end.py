@@ -184,6 +184,28 @@ UNIT_ORDER = "abcddcbaabcddcba"
 UNITS = {"a": ("ip", "vcm"), "b": ("in", "vcm"), "c": ("qp", "inp"), "d": ("qn", "inn")}
 
 
+def bank_switch(draw, centre, diff_y, finger, fingers, source_strap, strap_y):
+    """segment switch centred on centre, sources and drains strapped on m2, gate bar contacted;
+    returns the finger centres, the gate bar and the drain that rises to the segment"""
+    total = fingers * (SPACED + 0.15) + SPACED
+    centres, bar = fet(draw, centre - total / 2, diff_y, finger, 0.15, fingers, "n", SPACED)
+    drains = centres[1::2]
+    for source in centres[0::2]:
+        column(draw, source, diff_y + 0.04, source_strap + 0.16, 0.23)
+        pad(draw, "m1", "m2", source, source_strap)
+        draw.cuts("mcon", source - 0.085, diff_y + 0.1, source + 0.085, diff_y + finger - 0.1)
+    draw.box("m2", centres[0] - 0.16, source_strap - 0.16, centres[-1] + 0.16, source_strap + 0.16)
+    for drain in drains:
+        column(draw, drain, diff_y + 0.04, strap_y + 0.16, 0.23)
+        pad(draw, "m1", "m2", drain, strap_y)
+        draw.cuts("mcon", drain - 0.085, diff_y + 0.1, drain + 0.085, diff_y + finger - 0.1)
+    draw.box("m2", drains[0] - 0.16, strap_y - 0.16, drains[-1] + 0.16, strap_y + 0.16)
+    gate_contact(draw, centres[0] - 0.085, centres[-1] + 0.085, bar)
+    draw.cuts("mcon", centres[0] - 0.085, bar[0], centres[-1] + 0.085, bar[1])
+    draw.box("m1", centres[0] - 0.115, bar[0] - 0.03, centres[-1] + 0.115, bar[1] + 0.03)
+    return centres, bar, drains[(len(drains) - 1) // 2] if fingers > 1 else drains[0]
+
+
 def polyphase_filter(layout):
     draw = Drawing(layout, "polyphase_filter")
     bottom_tracks = {"t0": 0.5, "t1": 1.5, "t2": 2.5, "t3": 3.5, "vss": 4.5}
@@ -262,32 +284,15 @@ def polyphase_filter(layout):
         else:
             name, drive, far = bank
             segment_width, fingers = SEGMENTS[bit]
-            total = fingers * (SPACED + 0.15) + SPACED
-            centres, bar = fet(draw, centre - total / 2, diff_y, FINGER, 0.15, fingers, "n", SPACED)
-            drains = centres[1::2]
-            riser = drains[(len(drains) - 1) // 2] if fingers > 1 else drains[0]
-            for source in centres[0::2]:
-                column(draw, source, diff_y + 0.04, source_strap + 0.16, 0.23)
-                pad(draw, "m1", "m2", source, source_strap)
-            draw.box("m2", centres[0] - 0.16, source_strap - 0.16, centres[-1] + 0.16, source_strap + 0.16)
+            centres, bar, riser = bank_switch(draw, centre, diff_y, FINGER, fingers, source_strap, strap_y)
             column(draw, centres[0], source_strap, middle_tracks[drive], 0.23)
             track(middle_tracks, drive, centres[0])
-            for drain in drains:
-                column(draw, drain, diff_y + 0.04, strap_y + 0.16, 0.23)
-                pad(draw, "m1", "m2", drain, strap_y)
-                draw.cuts("mcon", drain - 0.085, diff_y + 0.1, drain + 0.085, diff_y + FINGER - 0.1)
-            for source in centres[0::2]:
-                draw.cuts("mcon", source - 0.085, diff_y + 0.1, source + 0.085, diff_y + FINGER - 0.1)
-            draw.box("m2", drains[0] - 0.16, strap_y - 0.16, drains[-1] + 0.16, strap_y + 0.16)
             low, top = body(segment_width, 5.6, riser)
             head_metal(draw, low)
             head_metal(draw, top)
             column(draw, riser, strap_y, low[3], 0.23)
             column(draw, riser, top[1], top_tracks[far])
             track(top_tracks, far, riser)
-            gate_contact(draw, centres[0] - 0.085, centres[-1] + 0.085, bar)
-            draw.cuts("mcon", centres[0] - 0.085, bar[0], centres[-1] + 0.085, bar[1])
-            draw.box("m1", centres[0] - 0.115, bar[0] - 0.03, centres[-1] + 0.115, bar[1] + 0.03)
             feed_low, feed_top = resistor(draw, centre - 0.175, gate_feed_y, *GATE_FEED, False)
             head_metal(draw, feed_low)
             head_metal(draw, feed_top)
@@ -641,31 +646,15 @@ def bank_row(draw, x0, scale, sides, tap_ties):
         else:
             drive, far = side
             segment_width, fingers = SEGMENTS[bit]
-            total = fingers * (SPACED + 0.15) + SPACED
-            centres, bar = fet(draw, centre - total / 2, diff_y, finger, 0.15, fingers, "n", SPACED)
-            drains = centres[1::2]
-            riser = drains[(len(drains) - 1) // 2] if fingers > 1 else drains[0]
-            for source in centres[0::2]:
-                column(draw, source, diff_y + 0.04, source_strap + 0.16, 0.23)
-                pad(draw, "m1", "m2", source, source_strap)
-                draw.cuts("mcon", source - 0.085, diff_y + 0.1, source + 0.085, diff_y + finger - 0.1)
-            draw.box("m2", centres[0] - 0.16, source_strap - 0.16, centres[-1] + 0.16, source_strap + 0.16)
+            centres, bar, riser = bank_switch(draw, centre, diff_y, finger, fingers, source_strap, strap_y)
             column(draw, centres[0], source_strap, middle[drive], 0.23)
             pad(draw, "m1", "m2", centres[0], middle[drive])
-            for drain in drains:
-                column(draw, drain, diff_y + 0.04, strap_y + 0.16, 0.23)
-                pad(draw, "m1", "m2", drain, strap_y)
-                draw.cuts("mcon", drain - 0.085, diff_y + 0.1, drain + 0.085, diff_y + finger - 0.1)
-            draw.box("m2", drains[0] - 0.16, strap_y - 0.16, drains[-1] + 0.16, strap_y + 0.16)
             low, high = body(segment_width, 5.6 * scale, riser)
             head_metal(draw, low)
             head_metal(draw, high)
             column(draw, riser, strap_y, low[3], 0.23)
             column(draw, riser, high[1], top[far])
             pad(draw, "m1", "m2", riser, top[far])
-            gate_contact(draw, centres[0] - 0.085, centres[-1] + 0.085, bar)
-            draw.cuts("mcon", centres[0] - 0.085, bar[0], centres[-1] + 0.085, bar[1])
-            draw.box("m1", centres[0] - 0.115, bar[0] - 0.03, centres[-1] + 0.115, bar[1] + 0.03)
             feed_low, feed_top = resistor(draw, centre - 0.175, gate_feed_y, *GATE_FEED, False)
             head_metal(draw, feed_low)
             head_metal(draw, feed_top)

@@ -6,14 +6,17 @@ receiver. It rotates a 0.7 to 1.4 GHz differential clock through 360 degrees und
 drives a tuned harmonic filter and an RC-CR polyphase filter, both set by one 4-bit tuning word
 through bootstrapped res_high_po banks. Two limiting amplifiers restore I and Q, an IQ vector
 modulator with complementary dummy trees and neutralized pairs sums them with signed binary
-weights, and a degenerated CML buffer drives the lane's sampling latch. A gated bias mirrors the
-reference current, and a SystemVerilog sequencer wakes the blocks in order after `pd` falls.
+weights. A summing filter of three poles on the same tuning word, with AC-coupled linear gain, turns
+the staircase sum into a clock whose zero crossings sit on the code angle, and a degenerated CML
+buffer drives the lane's sampling latch. A gated bias mirrors the reference current, and a
+SystemVerilog sequencer wakes the blocks in order after `pd` falls. The front end from the harmonic
+filter to the amplifiers is drawn in `layout/front_end.py`.
 
 ```
- clk_p/n -> clock_receiver -> harmonic_filter -> polyphase_filter -+-> limiting_amplifier I -+-> vector_modulator -> output_buffer -> out_p/n
-                              (2 tuned poles,    (RC-CR)           +-> limiting_amplifier Q -+     ^ code[9:0]
-                               buffer)
-                              8 x tuning_bank <- tune[3:0]
+ clk_p/n -> clock_receiver -> harmonic_filter -> polyphase_filter -+-> limiting_amplifier I -+-> vector_modulator -> summing_filter -> output_buffer -> out_p/n
+                              (2 tuned poles,    (RC-CR)           +-> limiting_amplifier Q -+     ^ code[9:0]     (3 tuned poles,
+                               buffer)                                  amplifier_bias                              2 gain stages)
+                              8 x tuning_bank, 6 x pfet_tuning_bank <- tune[3:0]
  iref -> bias_gate -> ib_rx, ib_amp, ib_mod, ib_buf          pd, ctl_clk -> wake_sequencer -> en_bias, en_front, en_back, ready
 ```
 
@@ -87,12 +90,13 @@ in place of `pd`, `ctl_clk` and `ready`. Testbenches join it to the sequencer's 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the levels above (front_end, phase_rotator) |
+| layout/ | the klayout.db script of the drawn front end, which `make layout` runs into build/layout |
 | rtl/ | the wake-up sequencer and its Yosys script |
 | benches/ | ngspice testbenches, the lane latch, the tuning-word search and the measurement script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration of the macro, the configurations of the drawn blocks, the locked limits and the pending list |
 | tools/ | the netlist writer for the sequencer, and the writers of the results table and the datasheet plots |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design notes and the design review |
+| doc/ | datasheet, design notes and the design review; doc/plots is written by tools/plots.py and `make layout` |
 
 ## Tools
 
