@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work from the requirements and the plan alone, and a second
 reading of the plan added three cases. The changed architecture of the first transistor-level
-version was reviewed again from the requirements and the netlists alone. Each finding is kept below with the run that covers it and
-its result. Results are from ``signoff run signoff/phase_rotator.toml`` on the schematic, at the
-corners of its rows, unless a row names another run.
+version was reviewed again from the requirements and the netlists alone, and so was the summing
+filter that followed it. Each finding is kept below with the run that covers it and its result.
+Results of the first three tables are from ``signoff run signoff/phase_rotator.toml`` on the
+schematic of the first transistor-level version, at the corners of its rows, unless a row names
+another run. The last table names its runs.
 
 Findings on the plan
 --------------------
@@ -190,3 +192,124 @@ harmonic-filter buffer's linearity at 800 mVppd, the scale-2 tuning switches (wi
 finger, 9.6% of their segment at ss_hot), equal loading of the polyphase outputs, the shared
 amplifier bias, the 1.5 pF coupling outside the wake-up path, the modulator's tails and
 neutralizing devices, and the sequencer's order and synchronizer.
+
+Review of the summing filter
+----------------------------
+
+The plan's revision asks for a filter on the modulator's sum: three poles on the tuning word, an AC
+coupling, and make-up gain that stays linear up to code (15, 15). Cases V1 to V4 are those of the
+plan's own review of that revision. The built circuit, circuits/summing_filter.spice with
+circuits/pfet_tuning_bank.spice, was then reviewed from the specification, the plan and the netlists
+alone, with simulations under a scratch folder, which gave cases N1 to N7. Runs are ``signoff sim``
+of the named testbench, with the polyphase filter, amplifiers and amplifier bias extracted unless
+the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+     - Result
+   * - V1
+     - The filter passes the code-dependent DC offset of the modulator (10 to 28 mV) and cuts the
+       fundamental by 9 dB, so ring-code edges move about 6.5 deg at 1 sigma and code (1, 0) may
+       not cross zero.
+     - high
+     - The filter output is AC-coupled into the second gain stage (150 fF into 6 kOhm). Ring codes
+       hold 4 deg in every sample, small codes with mismatch are a stretch row.
+     - codes, tt, 1.0 GHz, 10 samples (rows code_edge_phase_mismatch and
+       code_edge_phase_small_mismatch)
+     - Ring codes 1.68 to 3.09 deg in every sample (schematic). Small codes 6.9 to 180 deg, stretch
+       row missed (see N1). Code step settling to 1 deg 7.5 to 13.5 ns.
+   * - V2
+     - With the word's step, two poles may sit 12% off and leave 3.9 to 4.4 deg at ff_cold,
+       0.7 GHz.
+     - medium
+     - Three poles on the word.
+     - codes at ff_cold, 0.7 GHz, on the word and one step off (scratch testbench)
+     - 1.75 deg on the word. One step off: 1.39 to 2.41 deg at tt, ff_cold and ss_hot, 0.7 and
+       1.4 GHz, and 3.80 deg at ss_hot, 1.4 GHz (word 14 for 15).
+   * - V3
+     - A limiting make-up stage delays (15, 0) and (1, 0) differently, 5.2 deg per stage at ss,
+       1.4 GHz.
+     - medium
+     - Linear stages with no limiting. codes carries (15, 15) and (-15, -15) beside the small
+       codes.
+     - codes at ss_cold and ss_hot, 1.4 GHz, makeup_compression_pct
+     - Small-code edges against (15, 0) 0.89 to 2.62 deg, (15, 15) 0.74 and 0.95 deg. Compression
+       of the make-up stages 2.6 to 4.0%, at most 4.9% at ss_cold, 1.0 GHz.
+   * - V4
+     - A capacitor bank on the word follows another law than the R banks and misplaces mid-range
+       poles.
+     - low
+     - Every pole is an R bank on the word (pfet_01v8_lvt switches at the modulator's level).
+     - AC sweep of the filter against the word at tt (schematic)
+     - Every pole moves with the word, but by another law: over words 0 to 15 the polyphase pole
+       moves 4.2 times and the three summing poles 2.9, 7.3 and 7.2 times (see N6).
+   * - N1
+     - With mismatch, the offset of the second gain stage and the buffer comes after the coupling
+       (about 30 mV at the output in two of three samples), larger than the 19 to 27 mV of the small
+       codes, which then have no zero crossing.
+     - high
+     - None taken. The plan reports the small codes with mismatch as a stretch figure, because an
+       offset of a few mV after the coupling already moves their edges by more than 4 deg. Listed
+       in signoff/pending.
+     - codes, tt, 1.0 GHz, 10 samples, small_edge_error_deg
+     - Stretch row missed in every sample. Ring codes met in every sample.
+   * - N2
+     - A code step into a small code leaves 1 to 4 clock periods with no zero crossing on nominal
+       devices while the coupling settles, because the filter gains more below the clock than at
+       it.
+     - medium
+     - Open. The settling time of a code step is stated in the datasheet. Listed in
+       signoff/pending.
+     - codes at every corner, code_settling_ns
+     - 8.4 to 13.5 ns to within 1 deg of the final edge phase.
+   * - N3
+     - The make-up gain raised the buffer's input, so the buffer compresses code (15, 15) by up to
+       22.6% at ss_cold, 1.0 GHz.
+     - medium
+     - Open. The buffer keeps zero crossings in place, and the (15, 15) edges stay within 1.4 deg.
+       Listed in signoff/pending.
+     - codes at every corner, compression_pct
+     - No row fails.
+   * - N4
+     - The filter's output common mode is 0.13 V below the modulator's, which leaves the buffer
+       tail at 0.297 V Vds against 0.300 V Vdsat at ss_hot.
+     - medium
+     - Open. Listed in signoff/pending.
+     - swing at ss_cold, 100 C, and codes at ss_hot
+     - Rows met.
+   * - N5
+     - Active power 28.7 mW at tt, 1.4 GHz, a margin of 4.4%.
+     - medium
+     - None. The row is met.
+     - power at tt, 1.4 GHz (row active_power)
+     - Met.
+   * - N6
+     - Poles 2 and 3 are formed with gate capacitance and do not follow the polyphase pole, so the
+       edge margin at ss_hot, 1.4 GHz is 6.5%.
+     - medium
+     - MIM capacitors on poles 2 and 3 were tried and lost gain (design notes). Open, listed in
+       signoff/pending.
+     - codes at ss_hot, 1.4 GHz (row code_edge_phase)
+     - 3.74 deg against 4 deg.
+   * - N7
+     - The banks of the filter add about 2.8 mV rms of noise at its output (scratch ``.noise`` run
+       at ss_hot), about 1.8 ps rms at code (15, 0).
+     - low
+     - Open until the jitter estimate is built, which must include the filter.
+     - none yet
+     - none yet
+
+Checked and found to hold: standby current 0.063 uA at tt, wake-up 87.75 and 88.5 ns at ss_cold
+and ss_hot, third-harmonic suppression from the modulator to the output of 20.4 to 24.3 dB at every
+locked corner from 0.7 to 1.4 GHz, the pfet bank switches (1.30 to 1.70 V of overdrive on, on
+resistance 4.5 to 7.1% of the largest segment, off gates 0.28 to 0.30 V above the channel), the
+filter's tail currents (474 to 546 uA) and headroom (tail Vds 0.36 to 0.85 V, pairs at least
+0.57 V at code (15, 15)), the loading of the modulator by the filter (common to every code), and the
+coupling's corner (about 115 MHz at ss_cold).
