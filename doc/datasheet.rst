@@ -2,9 +2,10 @@ Phase rotator datasheet
 =======================
 
 The macro rotates a 0.7 to 1.4 GHz differential clock through 360 degrees under a 10-bit Cartesian
-code on SKY130 at 1.62 to 1.98 V and 0 to 100 C. Every figure below is from the schematic with
-estimated wire loads, from ``signoff run signoff/phase_rotator.toml`` unless another run is named.
-No layout has been drawn yet.
+code on SKY130 at 1.62 to 1.98 V and 0 to 100 C. The harmonic filter, the polyphase filter with
+their eight tuning banks, both limiting amplifiers and their shared bias are drawn, and every
+figure below is simulated with those blocks extracted (capacitance only) and the rest as schematics
+with estimated wire loads, from ``signoff run signoff/phase_rotator.toml`` (the clean-clone run of ``.ci/run`` on commit 6c325ee) unless another run is named.
 
 Operation
 ---------
@@ -16,17 +17,26 @@ degrees apart at any word, while their amplitude ratio is the product of frequen
 word is chosen where |Q/I| at the amplifier outputs is closest to one. The amplifiers limit, which
 removes what the 13 to 19% word step leaves of that ratio, and drive the vector modulator. The
 modulator steers 15 units of 100 uA per axis between driven and dummy pairs, so its load current does
-not depend on the code, and the degenerated buffer drives the lane latch.
+not depend on the code.
+
+The modulator's sum of two nearly square axes is a staircase whose zero crossings miss the code
+angle, so a summing filter follows it. Three poles, each a resistor bank on the tuning word, cut the
+third harmonic of the sum by 20 to 24 dB, two linear gain stages make up the fundamental lost, and
+an AC coupling between them removes the DC offset that moves with the code. The degenerated output
+buffer drives the lane latch, which samples on the zero crossings of ``out_p - out_n``.
 
 Tuning word
    The word is static and is chosen at each corner and frequency by an AC sweep of |Q/I| at the
    amplifier outputs on nominal devices. The 16 words cover 0.7 GHz at ff_cold (word 0) to 1.4 GHz at
-   ss_hot (word 15).
+   ss_hot (word 15). The same word sets the harmonic filter and the summing filter.
 
 Code
    ``code[9:5]`` is the I axis and ``code[4:0]`` the Q axis, each a sign (1 is negative) and a
    magnitude of four bits. The output phase is the angle of (I, Q) measured from code (+15, +0), with
-   Q leading I.
+   Q leading I. After a code change the output's edges settle to within 1 degree of their final
+   phase in at most 13.0 ns (codes testbench, every locked corner and frequency). During that time a
+   step into one of the smallest codes, (1, 0), (0, 1), (1, 1) and (-1, -1), can leave one to four
+   clock periods without a zero crossing while the coupling settles.
 
 Wake-up
    ``pd`` resets the sequencer at once and gates ``ctl_clk`` off. After its release three
@@ -47,8 +57,9 @@ Wake-up
         - en_back + 9 cycles (about 160 ns in the rotate testbench)
 
    The enable times were simulated on the sequencer's gate netlist at tt with the release placed
-   before and after a control edge. The output is within 5 degrees and 1 dB of its final value 85.75
-   to 88 ns after the release (rotate testbench, four corners).
+   before and after a control edge. The output's fundamental is within 5 degrees and 1 dB of its
+   final value, and its rising and falling edges within 5 degrees of theirs, 86.25 to 88.5 ns after the
+   release (rotate testbench, four corners).
 
 Performance
 -----------
@@ -58,49 +69,175 @@ Performance
 
    * - Quantity
      - Limit
-     - Worst over corners
-     - Where
+     - Worst over corners and samples, and where
    * - Quadrature error at 1.0 GHz, mean and 3 sigma of 20 samples
      - 4 deg
-     - -1.60 deg
-     - ss_cold
+     - -1.94 deg at ff_cold
    * - I/Q amplitude mismatch at 1.0 GHz, mean and 3 sigma of 20 samples
      - 0.5 dB
-     - 0.33 dB
-     - ss_cold
-   * - Phase error of 16 codes (fundamental)
+     - 0.33 dB at ss_cold
+   * - Phase error of the fundamental, 18 codes
      - 4 deg
-     - 1.79 deg
-     - ss_hot, 1.4 GHz
-   * - Zero-crossing phase error of 16 codes
+     - 2.93 deg at ss_hot, 1.4 GHz
+   * - Zero-crossing error, 18 codes, rising and falling edges
      - 4 deg
-     - 23.5 deg, not met
-     - ff_cold, 0.7 GHz
-   * - Output swing at code (+15, +0), 1.4 GHz, into the lane latch
+     - 3.74 deg at ss_hot, 1.4 GHz (1.74 to 3.74 over the 12 corner and frequency points)
+   * - Zero-crossing error of the ring codes (radius 13 to 15.3), every one of 10 samples, tt, 1.0 GHz
+     - 4 deg
+     - 2.40 deg (1.85 to 2.40 over the samples)
+   * - Zero-crossing error of codes (1, 0), (0, 1), (1, 1), (-1, -1), 10 samples, tt, 1.0 GHz
+     - 4 deg (stretch)
+     - 10.5 deg to no crossing at all (180 deg) in every sample, not met
+   * - Settling of a code step to within 1 degree of its final edge phase
+     - none
+     - 8.3 to 13.0 ns, worst at ss_hot, 1.0 GHz
+   * - Output swing at code (+15, +0), 1.4 GHz, into the lane latch, ss, 1.62 V, 0 and 100 C
      - 300 mVppd
-     - 415 mVppd
-     - ss, 1.62 V, 100 C
+     - 469 mVppd at 100 C (674 at 0 C)
    * - Active power at 1.4 GHz
      - 30 mW
-     - 27.2 mW
-     - tt
+     - 28.7 mW at tt
    * - Power-down supply current, clocks running
      - 2 uA
-     - 0.062 uA
-     - tt
-   * - Wake-up to 5 degrees and 1 dB
+     - 0.063 uA at tt
+   * - Wake-up to 5 degrees and 1 dB, edges within 5 degrees
      - 150 ns
-     - 88 ns
-     - ss_hot
+     - 88.5 ns at ss_hot
+   * - Phase error of eight codes after wake-up by the sequencer
+     - 4 deg
+     - 1.25 deg at ff_cold
+
+.. image:: plots/code_edges.png
+
+Zero-crossing error of the 18 codes of the codes testbench against their angle, rising or falling
+edge, whichever is worse, at every locked corner, one panel for each frequency.
 
 .. image:: plots/code_phase.png
 
-Phase error of the 16 codes of the codes testbench at every corner and frequency, taken from the
-fundamental of the output.
+Phase error of the fundamental of the same codes.
 
 .. image:: plots/wake_up.png
 
 Output of the rotate testbench at tt and 1.0 GHz: release of ``pd``, settling of code (+15, +0),
 ``ready``, and seven more codes at 45 degree steps.
 
-Both plots are written by tools/plots.py from the run folders of the sign-off run.
+The three plots are written by tools/plots.py from the run folders of the sign-off run.
+
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with high R and C at 1.62 V and fast ones with low R and C
+at 1.98 V and 0 C. The crossings below were run once with nominal devices, outside CI, through a
+scratch configuration that adds them as corners (``signoff sim``, the same netlists as above). The
+limits are the specification's, which it states at the locked corners (swing at the slow corner,
+power and power-down current at typical), so a crossing that misses them misses no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Quadrature, 0.7 / 1.0 / 1.4 GHz (deg)
+     - Code edges, 0.7 / 1.0 / 1.4 GHz (deg)
+     - Code phase, 0.7 / 1.0 / 1.4 GHz (deg)
+     - Swing, 1.4 GHz, 0 / 100 C (mVppd)
+     - Power, 1.4 GHz (mW)
+     - Power-down (uA)
+   * - ff, 1.62 V, 100 C, low R and C
+     - -0.87 / -0.54 / +0.35
+     - 1.58 / 2.37 / 2.18
+     - 1.37 / 1.58 / 2.02
+     - 312 / 105
+     - 25.3
+     - 24.2
+   * - ss, 1.98 V, 0 C, high R and C
+     - -0.67 / +0.10 / +1.50
+     - 1.57 / 1.87 / 2.56
+     - 0.97 / 1.13 / 2.48
+     - 979 / 725
+     - 32.3
+     - 0.003
+   * - ss, 1.62 V, 0 C, low R and C
+     - -0.94 / -0.79 / +0.29
+     - 1.75 / 2.01 / 2.50
+     - 1.48 / 1.21 / 1.76
+     - 179 / 110
+     - 23.5
+     - 0.002
+   * - ss, 1.62 V, 100 C, low R and C
+     - -0.99 / -0.38 / +0.35
+     - 1.44 / 2.24 / 2.15
+     - 1.44 / 1.31 / 1.96
+     - 179 / 110
+     - 24.1
+     - 0.56
+   * - ff, 1.98 V, 0 C, high R and C
+     - -0.68 / -0.34 / +1.15
+     - 1.52 / 1.46 / 2.17
+     - 1.10 / 1.09 / 2.02
+     - 1229 / 682
+     - 33.8
+     - 0.12
+   * - ff, 1.98 V, 100 C, high R and C
+     - -0.73 / +0.31 / +1.52
+     - 1.61 / 2.21 / 3.17
+     - 1.03 / 1.80 / 2.73
+     - 1229 / 682
+     - 34.0
+     - 29.6
+
+Amplitude mismatch stays within 0.1 dB at every crossing (frontend testbench). The swing testbench
+runs at 0 and 100 C whatever the crossing's own temperature, so the two low-R rows and the two
+high-R fast rows share their swing. Three cases fail at these crossings, and each is listed in
+signoff/pending with its figures:
+
+- The output swing falls to 105 and 110 mVppd at 1.62 V, 100 C with low R and C. The summing
+  filter's poles are formed with transistor capacitance, which does not follow the MIM corner that
+  the word compensates, and the gain stages lose transconductance at 100 C. Three attempts at a
+  filter that holds its gain are recorded in the design notes.
+- At ff, 1.62 V, 100 C with low R and C the amplifiers stop limiting at 1.4 GHz (103 mVppd with a
+  200 mVppd clock), and a word one step off leaves 0.486 of its residue at the amplifier outputs
+  (0.335 at ss, 100 C, low R and C). Quadrature and amplitude still hold there.
+- Power-down current reaches 24.2 and 29.6 uA at ff, 100 C, because the lvt current sources leak
+  with their gates at vdd. At typical it is 0.063 uA.
+
+Active power exceeds 30 mW at 1.98 V (32.3 to 34.0 mW), where the specification does not hold it.
+
+Drawn core
+----------
+
+.. image:: plots/front_end_layout.png
+
+``layout/front_end.py`` draws the core with klayout.db. The harmonic filter sits ahead of the
+polyphase filter, whose four 0.5 pF capacitors are 16 MIM units in one row ordered
+abcddcbaabcddcba, so all four share one centroid. The bank segments of the four RC-CR positions are
+interdigitated column by column (I_p, Q_p, Q_n, I_n for each weight) with a dummy resistor at each
+end, and the output tracks are ordered vcm, ip, qn, vcm, qp, in, vcm, which balances their coupling
+and their load. The two amplifiers are the same cell placed mirrored about the filter, with their
+shared bias between them. Each drawn block passes DRC in KLayout's deck and Magic's full rules and
+matches its schematic in LVS in a configuration of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Wiring capacitance (fF)
+     - Row of its own configuration
+     - Result at tt / ss_hot / ff_cold
+   * - harmonic_filter
+     - 599
+     - third-harmonic reduction across the filter, at least 14 dB
+     - 18.8 / 19.2 / 18.2 dB
+   * - polyphase_filter (with its four banks)
+     - 663
+     - abs(Q/I) at the best word, within 0.8 dB of 0 dB
+     - +0.34 / +0.12 / -0.40 dB
+   * - limiting_amplifier
+     - 309
+     - output level with a 50 mVppd input, 190 to 320 mVppd
+     - 243 / 269 / 223 mVppd
+   * - amplifier_bias
+     - 22
+     - mirrored current, 90 to 120 uA
+     - 104 / 100 / 110 uA
+
+The PNG is written by ``make layout``. No GDS is kept in the repository.

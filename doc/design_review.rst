@@ -313,3 +313,45 @@ resistance 4.5 to 7.1% of the largest segment, off gates 0.28 to 0.30 V above th
 filter's tail currents (474 to 546 uA) and headroom (tail Vds 0.36 to 0.85 V, pairs at least
 0.57 V at code (15, 15)), the loading of the modulator by the filter (common to every code), and the
 coupling's corner (about 115 MHz at ss_cold).
+
+Testbench time
+--------------
+
+The clean-clone run of ``.ci/run`` on commit 6c325ee took 50 minutes on 8 cores (3002 s from build to
+verdict, 337 CPU minutes), over the 30 minutes aimed at, and was not run on 2 cores. The time per run
+below is wall time with every core loaded, which is close to its CPU time. The extracted front end,
+the 18 longer codes segments and the 10 mismatch samples of the codes testbench account for most of
+the growth from the 100 CPU minutes of the first transistor-level version. The overrun is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Minutes a run
+     - Minutes in all
+   * - codes
+     - 22
+     - 6.1 to 8.7
+     - 161
+   * - frontend
+     - 92
+     - 0.8 to 2.1
+     - 106
+   * - rotate
+     - 4
+     - 13.9 to 15.3
+     - 58
+   * - standby (and its planted fault)
+     - 2
+     - 4 to 6
+     - 10
+   * - limiting, swing, power
+     - 7
+     - 0.8 to 1.3
+     - 7
+   * - analog configurations of the four drawn blocks, with the layout fault
+     - 4
+     - 0.2 to 0.5
+     - 2

@@ -45,3 +45,11 @@ def test_row_missing_from_report_fails():
 def test_report_without_spec_fails():
     with pytest.raises(results_table.TableError):
         results_table.table({"checks": {}}, ROWS, {})
+
+
+def test_drawn_cells_mark_transistor_rows_as_partly_extracted():
+    lines = results_table.table(report(ITEMS), ROWS, {}, drawn=["polyphase_filter"]).splitlines()
+    power = next(line for line in lines if line.startswith("| active_power"))
+    assert power.endswith("| extracted front end, schematic rest |")
+    assert results_table.origin_of("code_phase_model", NOTES, ["polyphase_filter"]) == "model"
+    assert results_table.origin_of("swing", [], ["polyphase_filter"]) == "extracted"

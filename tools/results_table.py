@@ -46,15 +46,20 @@ def readable(where):
     return re.sub(r"temp=(-?[0-9.]+)", r"\1 C", where)
 
 
-def origin_of(row_name, notes):
+def drawn_cells(path):
+    with open(path, "rb") as handle:
+        return [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+
+
+def origin_of(row_name, notes, drawn=()):
     if row_name.endswith("_model") or row_name == "jitter_estimate":
         return "model"
-    if any("with no layout extracted" in note for note in notes):
-        return "schematic"
-    return "extracted"
+    if not any("with no layout extracted" in note for note in notes):
+        return "extracted"
+    return "extracted front end, schematic rest" if drawn else "schematic"
 
 
-def table(report, rows, pending, name="phase_rotator"):
+def table(report, rows, pending, name="phase_rotator", drawn=()):
     checks = report.get("checks", {})
     if "spec" not in checks:
         raise TableError("the report has no spec check")
@@ -85,7 +90,7 @@ def table(report, rows, pending, name="phase_rotator"):
             worst = f"{float(match['value']):.4g} {match['unit']}".strip()
             where = readable(match["where"].strip())
             status = "met" if passed else "missed"
-            origin = origin_of(row_name, notes)
+            origin = origin_of(row_name, notes, drawn)
         else:
             worst, where, status, origin = "", "", "not built" if "no [[bench]]" in text else "not measured", ""
         if row.get("stretch"):
@@ -102,7 +107,7 @@ def main(argv):
     with open(report_path) as handle:
         report = json.load(handle)
     rows = load_rows(["signoff/phase_rotator.limits.toml", "signoff/phase_rotator.toml"])
-    text = table(report, rows, pending_keys("signoff/pending"))
+    text = table(report, rows, pending_keys("signoff/pending"), drawn=drawn_cells("signoff/phase_rotator.toml"))
     with open(readme_path) as handle:
         readme = handle.read()
     if BEGIN not in readme or END not in readme:
