@@ -14,7 +14,7 @@ The receiver takes the lane clock through on-chip coupling capacitors and limits
 tuned by the same word as the polyphase filter remove its third harmonic before the I/Q split, and a
 linear pfet pair drives the RC-CR polyphase filter. The I and Q outputs of the filter stay 90
 degrees apart at any word, while their amplitude ratio is the product of frequency and RC, so the
-word is chosen where |Q/I| at the amplifier outputs is closest to one. The amplifiers limit, which
+word is chosen where ``|Q/I|`` at the amplifier outputs is closest to one. The amplifiers limit, which
 removes what the 13 to 19% word step leaves of that ratio, and drive the vector modulator. The
 modulator steers 15 units of 100 uA per axis between driven and dummy pairs, so its load current does
 not depend on the code.
@@ -26,7 +26,7 @@ an AC coupling between them removes the DC offset that moves with the code. The 
 buffer drives the lane latch, which samples on the zero crossings of ``out_p - out_n``.
 
 Tuning word
-   The word is static and is chosen at each corner and frequency by an AC sweep of |Q/I| at the
+   The word is static and is chosen at each corner and frequency by an AC sweep of ``|Q/I|`` at the
    amplifier outputs on nominal devices. The 16 words cover 0.7 GHz at ff_cold (word 0) to 1.4 GHz at
    ss_hot (word 15). The same word sets the harmonic filter and the summing filter.
 
