@@ -167,10 +167,16 @@ def code_segments(table, threshold):
     return segments
 
 
-def measured_windows(table, freq, threshold, cycles, guard=0.1e-9, settle=2e-9):
-    """(stop, weights) of each code segment long enough to settle and then hold `cycles` whole cycles."""
-    return [(stop - guard, weights) for start, stop, weights in code_segments(table, threshold)
+def long_segments(segments, freq, cycles, guard=0.1e-9, settle=2e-9):
+    """(start, stop, weights) of each segment long enough to settle and then hold `cycles` whole
+    cycles, its stop moved `guard` before the next code change."""
+    return [(start, stop - guard, weights) for start, stop, weights in segments
             if stop - guard - start >= cycles / freq + settle]
+
+
+def measured_windows(table, freq, threshold, cycles):
+    """(stop, weights) of each code segment long enough to settle and then hold `cycles` whole cycles."""
+    return [(stop, weights) for _, stop, weights in long_segments(code_segments(table, threshold), freq, cycles)]
 
 
 def code_phasors(table, name, freq, threshold, cycles=4):
@@ -215,8 +221,7 @@ def code_settling_ns(table, name, freq, threshold, degrees=1.0, cycles=4):
     """Longest time from a code change to the output's edges staying within `degrees` of their
     final phase, over every code step with edges, in ns."""
     time, signal = column(table, "time"), column(table, name)
-    steps = [(start, stop - 0.1e-9, weights) for start, stop, weights in code_segments(table, threshold)[1:]
-             if stop - 0.1e-9 - start >= cycles / freq + 2e-9]
+    steps = long_segments(code_segments(table, threshold)[1:], freq, cycles)
     if not steps:
         raise MeasureError("no code step to settle")
     times = []
