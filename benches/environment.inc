@@ -1,3 +1,6 @@
+* sparse solver, the same figures as the default one and about a fifth faster
+.options klu
+
 * supplies: the macro and its reference leg on vdd, bench-side parts on bench_vdd
 vdd vdd 0 {vdd}
 vbench bench_vdd 0 {vdd}

@@ -217,11 +217,21 @@ RING = (13.0, 15.3)
 SMALL = ((1, 0), (0, 1), (1, 1), (-1, -1))
 
 
-def code_settling_ns(table, name, freq, threshold, degrees=1.0, cycles=4):
+def in_ring(weights):
+    return RING[0] <= math.hypot(*weights) <= RING[1]
+
+
+def code_settling_ns(table, name, freq, threshold, degrees=1.0, cycles=4, ring_only=False):
     """Longest time from a code change to the output's edges staying within `degrees` of their
-    final phase, over every code step with edges, in ns."""
+    final phase, over every code step with edges (or every step from one ring code to another), in ns."""
     time, signal = column(table, "time"), column(table, name)
-    steps = long_segments(code_segments(table, threshold)[1:], freq, cycles)
+    segments = code_segments(table, threshold)
+    if ring_only:
+        segments = [segment for before, segment in zip(segments, segments[1:])
+                    if in_ring(before[2]) and in_ring(segment[2])]
+    else:
+        segments = segments[1:]
+    steps = long_segments(segments, freq, cycles)
     if not steps:
         raise MeasureError("no code step to settle")
     times = []
@@ -359,7 +369,7 @@ def codes(folder, freq, vdd):
     edges = code_edge_errors(table, "vout", freq, vdd / 2)
     for weights, error in sorted(edges.items()):
         figures[f"edge_{code_label(weights)}_deg"] = error
-    ring = [error for weights, error in edges.items() if RING[0] <= math.hypot(*weights) <= RING[1]]
+    ring = [error for weights, error in edges.items() if in_ring(weights)]
     small = [edges[weights] for weights in SMALL if weights in edges]
     if len(ring) < 12 or len(small) < len(SMALL):
         raise MeasureError(f"{len(ring)} ring codes and {len(small)} small codes measured, 12 and 4 expected")
@@ -376,6 +386,7 @@ def codes(folder, freq, vdd):
     figures["makeup_compression_pct"] = 100.0 * (1.0 - spread["vfilter"] / spread["vmod"])
     figures["compression_pct"] = 100.0 * (1.0 - spread["vout"] / spread["vmod"])
     figures["code_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2)
+    figures["ring_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2, ring_only=True)
     return figures
 
 

@@ -32,10 +32,21 @@ while word < 16
 end
 let set_word = best_word
 .include tune_word.inc
+
+* a mismatch run needs a reset to draw its sample again, a nominal one only sets the sources
 if mismatch_run > 0.5
   alterparam MC_MM_SWITCH = 1
+  reset
+else
+  let level0 = supply*tune_bit0
+  let level1 = supply*tune_bit1
+  let level2 = supply*tune_bit2
+  let level3 = supply*tune_bit3
+  alter @vtune0[dc] = $&level0
+  alter @vtune1[dc] = $&level1
+  alter @vtune2[dc] = $&level2
+  alter @vtune3[dc] = $&level3
 end
-reset
 let tune_word = best_word
 let tune_residue_db = 20*best_error/ln(10)
 print tune_word tune_residue_db

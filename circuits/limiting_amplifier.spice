@@ -64,9 +64,9 @@ xm_tail4 tail4 bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.
 * pair as in stage 1
 xm_in4_p stage4_n stage3_p tail4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm_in4_n stage4_p stage3_n tail4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 1.5 kohm, 0.3 V drop
-xr_load4_p vdd stage4_p vss sky130_fd_pr__res_high_po w=1.41 l=5.81
-xr_load4_n vdd stage4_n vss sky130_fd_pr__res_high_po w=1.41 l=5.81
+* 2 kohm, 0.4 V drop, for gain at 100 C and low R
+xr_load4_p vdd stage4_p vss sky130_fd_pr__res_high_po w=1.41 l=7.75
+xr_load4_n vdd stage4_n vss sky130_fd_pr__res_high_po w=1.41 l=7.75
 
 * coupling to stage 5
 * 100 fF, 30 kohm feeds
@@ -81,9 +81,9 @@ xm_tail5 tail5 bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.
 * pair as in stage 1
 xm_in5_p stage5_n gate5_p tail5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm_in5_n stage5_p gate5_n tail5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 1.5 kohm, 0.3 V drop
-xr_load5_p vdd stage5_p vss sky130_fd_pr__res_high_po w=1.41 l=5.81
-xr_load5_n vdd stage5_n vss sky130_fd_pr__res_high_po w=1.41 l=5.81
+* 2 kohm as in stage 4
+xr_load5_p vdd stage5_p vss sky130_fd_pr__res_high_po w=1.41 l=7.75
+xr_load5_n vdd stage5_n vss sky130_fd_pr__res_high_po w=1.41 l=7.75
 
 * stage 6
 * tail 0.4 mA, 4:1 from the diode
@@ -91,9 +91,9 @@ xm_tail6 tail6 bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.
 * pair as in stage 1
 xm_in6_p stage6_n stage5_p tail6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm_in6_n stage6_p stage5_n tail6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 1.5 kohm, 0.3 V drop
-xr_load6_p vdd stage6_p vss sky130_fd_pr__res_high_po w=1.41 l=5.81
-xr_load6_n vdd stage6_n vss sky130_fd_pr__res_high_po w=1.41 l=5.81
+* 2 kohm as in stage 4
+xr_load6_p vdd stage6_p vss sky130_fd_pr__res_high_po w=1.41 l=7.75
+xr_load6_n vdd stage6_n vss sky130_fd_pr__res_high_po w=1.41 l=7.75
 
 * output stage
 * The stage switches fully, so the tail current times the load sets the level,

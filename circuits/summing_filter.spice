@@ -1,14 +1,14 @@
 .subckt summing_filter inp inn outp outn t3 t2 t1 t0 ib vdd vss
 
 * word inverters
-* minimum size, the word is static
-xm_word_p3 tb3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size, the word is static, hvt for leakage in power-down
+xm_word_p3 tb3 t3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_word_n3 tb3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_word_p2 tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_word_p2 tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_word_n2 tb2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_word_p1 tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_word_p1 tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_word_n1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_word_p0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_word_p0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_word_n0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * first pole
@@ -27,8 +27,8 @@ xbank2_n first_n second_n tb3 tb2 tb1 tb0 vdd vss pfet_tuning_bank scale=16 lf=9
 * first gain stage
 * The gates take the modulator's common mode through the banks. The modulator's
 * offsets pass this stage and stop at the coupling below.
-* 500 uA, 5:1 from the buffer diode
-xm_tail1 source1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 500 uA, 5:1 from the buffer diode, 0.2 V Vdsat at ss, 100 C
+xm_tail1 source1 ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * small, its gate is part of the second pole
 xm_gain1_p gain1_n second_p source1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_gain1_n gain1_p second_n source1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -54,8 +54,8 @@ xbank3_p couple_p third_p tb3 tb2 tb1 tb0 vdd vss pfet_tuning_bank scale=20 lf=1
 xbank3_n couple_n third_n tb3 tb2 tb1 tb0 vdd vss pfet_tuning_bank scale=20 lf=11.896 l0=62.561 l1=30.553 l2=14.796 l3=6.908
 
 * second gain stage
-* 500 uA, 5:1 from the buffer diode
-xm_tail2 source2 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 500 uA, 5:1 from the buffer diode, 0.2 V Vdsat at ss, 100 C
+xm_tail2 source2 ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * small, its gate is part of the third pole
 xm_gain2_p outn third_p source2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_gain2_n outp third_n source2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

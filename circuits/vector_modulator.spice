@@ -1,26 +1,26 @@
 .subckt vector_modulator ip in qp qn c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 outp outn ib vdd vss
 
 * code inverters
-* minimum size, the code is static
-xminvp0 c0b c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size, the code is static, hvt for leakage in power-down
+xminvp0 c0b c0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn0 c0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xminvp1 c1b c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp1 c1b c1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn1 c1b c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xminvp2 c2b c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp2 c2b c2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn2 c2b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xminvp3 c3b c3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp3 c3b c3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn3 c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xminvp4 c4b c4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp4 c4b c4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn4 c4b c4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xminvp5 c5b c5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp5 c5b c5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn5 c5b c5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xminvp6 c6b c6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp6 c6b c6 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn6 c6b c6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xminvp7 c7b c7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp7 c7b c7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn7 c7b c7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xminvp8 c8b c8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp8 c8b c8 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn8 c8b c8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xminvp9 c9b c9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp9 c9b c9 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn9 c9b c9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail diode
@@ -62,10 +62,10 @@ xmi1tail tail_i1 ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 p
 * steering, 4 um a unit for a 30 mV drop
 xmi1on on_i1 c5 tail_i1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi1off off_i1 c5b tail_i1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
-xmi1park on_i1 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* units, one instance each for mismatch
-xunit_i1_1 outp outn igp ign vcm on_i1 off_i1 vdd vss tree_unit
+* minimum size, hvt, holds the idle pair source at vdd so the idle pair cannot rectify the input
+xmi1park on_i1 c5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* units
+xunits_i1 outp outn igp ign vcm on_i1 off_i1 vdd vss tree_unit units=1
 
 * I tree of 2
 * tail, 24 um a unit
@@ -73,11 +73,10 @@ xmi2tail tail_i2 ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92
 * steering, 4 um a unit for a 30 mV drop
 xmi2on on_i2 c6 tail_i2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmi2off off_i2 c6b tail_i2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
-xmi2park on_i2 c6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* units, one instance each for mismatch
-xunit_i2_1 outp outn igp ign vcm on_i2 off_i2 vdd vss tree_unit
-xunit_i2_2 outp outn igp ign vcm on_i2 off_i2 vdd vss tree_unit
+* minimum size, hvt, holds the idle pair source at vdd so the idle pair cannot rectify the input
+xmi2park on_i2 c6 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* units
+xunits_i2 outp outn igp ign vcm on_i2 off_i2 vdd vss tree_unit units=2
 
 * I tree of 4
 * tail, 24 um a unit
@@ -85,13 +84,10 @@ xmi4tail tail_i4 ib vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84
 * steering, 4 um a unit for a 30 mV drop
 xmi4on on_i4 c7 tail_i4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmi4off off_i4 c7b tail_i4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
-xmi4park on_i4 c7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* units, one instance each for mismatch
-xunit_i4_1 outp outn igp ign vcm on_i4 off_i4 vdd vss tree_unit
-xunit_i4_2 outp outn igp ign vcm on_i4 off_i4 vdd vss tree_unit
-xunit_i4_3 outp outn igp ign vcm on_i4 off_i4 vdd vss tree_unit
-xunit_i4_4 outp outn igp ign vcm on_i4 off_i4 vdd vss tree_unit
+* minimum size, hvt, holds the idle pair source at vdd so the idle pair cannot rectify the input
+xmi4park on_i4 c7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* units
+xunits_i4 outp outn igp ign vcm on_i4 off_i4 vdd vss tree_unit units=4
 
 * I tree of 8
 * tail, 24 um a unit
@@ -99,17 +95,10 @@ xmi8tail tail_i8 ib vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 ad=55.68 as=55.6
 * steering, 4 um a unit for a 30 mV drop
 xmi8on on_i8 c8 tail_i8 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmi8off off_i8 c8b tail_i8 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
-xmi8park on_i8 c8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* units, one instance each for mismatch
-xunit_i8_1 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
-xunit_i8_2 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
-xunit_i8_3 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
-xunit_i8_4 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
-xunit_i8_5 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
-xunit_i8_6 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
-xunit_i8_7 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
-xunit_i8_8 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit
+* minimum size, hvt, holds the idle pair source at vdd so the idle pair cannot rectify the input
+xmi8park on_i8 c8 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* units
+xunits_i8 outp outn igp ign vcm on_i8 off_i8 vdd vss tree_unit units=8
 
 * Q polarity selector
 * 48 um, about 200 Ohm on, so the tree gate load moves the phase little
@@ -127,10 +116,10 @@ xmq1tail tail_q1 ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 p
 * steering, 4 um a unit for a 30 mV drop
 xmq1on on_q1 c0 tail_q1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmq1off off_q1 c0b tail_q1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
-xmq1park on_q1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* units, one instance each for mismatch
-xunit_q1_1 outp outn qgp qgn vcm on_q1 off_q1 vdd vss tree_unit
+* minimum size, hvt, holds the idle pair source at vdd so the idle pair cannot rectify the input
+xmq1park on_q1 c0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* units
+xunits_q1 outp outn qgp qgn vcm on_q1 off_q1 vdd vss tree_unit units=1
 
 * Q tree of 2
 * tail, 24 um a unit
@@ -138,11 +127,10 @@ xmq2tail tail_q2 ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92
 * steering, 4 um a unit for a 30 mV drop
 xmq2on on_q2 c1 tail_q2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmq2off off_q2 c1b tail_q2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
-xmq2park on_q2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* units, one instance each for mismatch
-xunit_q2_1 outp outn qgp qgn vcm on_q2 off_q2 vdd vss tree_unit
-xunit_q2_2 outp outn qgp qgn vcm on_q2 off_q2 vdd vss tree_unit
+* minimum size, hvt, holds the idle pair source at vdd so the idle pair cannot rectify the input
+xmq2park on_q2 c1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* units
+xunits_q2 outp outn qgp qgn vcm on_q2 off_q2 vdd vss tree_unit units=2
 
 * Q tree of 4
 * tail, 24 um a unit
@@ -150,13 +138,10 @@ xmq4tail tail_q4 ib vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84
 * steering, 4 um a unit for a 30 mV drop
 xmq4on on_q4 c2 tail_q4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmq4off off_q4 c2b tail_q4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
-xmq4park on_q4 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* units, one instance each for mismatch
-xunit_q4_1 outp outn qgp qgn vcm on_q4 off_q4 vdd vss tree_unit
-xunit_q4_2 outp outn qgp qgn vcm on_q4 off_q4 vdd vss tree_unit
-xunit_q4_3 outp outn qgp qgn vcm on_q4 off_q4 vdd vss tree_unit
-xunit_q4_4 outp outn qgp qgn vcm on_q4 off_q4 vdd vss tree_unit
+* minimum size, hvt, holds the idle pair source at vdd so the idle pair cannot rectify the input
+xmq4park on_q4 c2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* units
+xunits_q4 outp outn qgp qgn vcm on_q4 off_q4 vdd vss tree_unit units=4
 
 * Q tree of 8
 * tail, 24 um a unit
@@ -164,17 +149,10 @@ xmq8tail tail_q8 ib vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 ad=55.68 as=55.6
 * steering, 4 um a unit for a 30 mV drop
 xmq8on on_q8 c3 tail_q8 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmq8off off_q8 c3b tail_q8 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* minimum size, holds the idle pair source at vdd so the idle pair cannot rectify the input
-xmq8park on_q8 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* units, one instance each for mismatch
-xunit_q8_1 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
-xunit_q8_2 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
-xunit_q8_3 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
-xunit_q8_4 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
-xunit_q8_5 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
-xunit_q8_6 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
-xunit_q8_7 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
-xunit_q8_8 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit
+* minimum size, hvt, holds the idle pair source at vdd so the idle pair cannot rectify the input
+xmq8park on_q8 c3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* units
+xunits_q8 outp outn qgp qgn vcm on_q8 off_q8 vdd vss tree_unit units=8
 
 * wire estimate
 cvcm vcm vss 10f

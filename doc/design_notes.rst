@@ -46,12 +46,19 @@ Amplifiers do not limit
    testbench, tt).
 
 Amplifiers stop limiting with low R at 100 C
-   At ff, 1.62 V, 100 C with low R and C, the harmonic filter passes 27 mVppd at 1.4 GHz and the
-   amplifiers reach only 186 mVppd, with a gain of 7 to 9 against 16 or more at ss_hot. With the word
-   one step off, 0.486 of the residue is left at the amplifier outputs (limiting testbench, 1.4 GHz),
-   and 0.335 at ss with low R and C, 100 C. With a 200 mVppd clock the amplifier level is 103 mVppd.
-   Quadrature and amplitude still hold there (-0.54 to +0.35 deg, under 0.1 dB, nominal). Open, and
-   listed in signoff/pending.
+   At ff, 1.62 V, 100 C with low R and C, a word one step off left 0.486 of its residue at the
+   amplifier outputs at 1.4 GHz, and 0.335 at ss with the same crossing (limiting testbench, drawn
+   amplifier). No single stage failed. Every stage gave a gain of only 1.7 to 2.1 there, and stage 6
+   reached 525 mVppd, too little to switch the output stage. With the amplifier simulated from its
+   schematic the same run gave 0.135 and 958 mVppd at stage 6, so the wiring of the drawn cell costs
+   almost half the gain, most of it at the 6 kOhm nodes, whose poles lie near the clock.
+
+   Three changes were simulated on the drawn cell. Pairs of 16 um in stages 5 and 6 gave 0.383 and
+   0.243, because their gates loaded the coupling into stage 5. A 2 kOhm load in stage 4 with those
+   pairs gave 0.311 and 0.192, too close to the limit. Loads of 2 kOhm in stages 4 to 6, on the same
+   0.4 mA tails, gave 0.225 and 0.154 and were taken. Stage 6 now reaches 786 mVppd at the fast
+   crossing. At the locked corners the residue stays under 0.008 and the nominal quadrature moves by
+   at most 0.2 degrees. The larger drop lowers the stage 6 tail to 0.28 V at ss_hot, from 0.36 V.
 
 Broken model bin in the amplifier
    Input pairs of w = 6 with nf = 2 at l = 0.15 um drew about an eighth of their current, and at
@@ -152,6 +159,20 @@ Swing collapses at low R and C
    gain from the modulator to the output that stays within 1.3 to 1.5 times over the corners, or a
    larger output range. Open, and listed in signoff/pending.
 
+Buffer tail at Vdsat
+   The summing filter's output common mode left the buffer's tails at 0.300 V Vds against 0.300 V
+   Vdsat at ss, 100 C (operating point, swing testbench). The tail diode and every tail on its line
+   are 2.5 times wider with the ratios kept, which gives 0.295 V against 0.203 V. The mirror now
+   carries 3 to 5% less than before, 12.1:1 and 4.9:1 at tt.
+
+Buffer compresses the largest codes
+   With about 55 Ohm of degeneration the buffer's pair compressed code (15, 15) by 18.6% at ss_cold,
+   1.0 GHz, and longer loads alone still compressed about 18% (buffer alone, scratch testbench).
+   About 240 Ohm of degeneration with 400 Ohm loads keeps the gain at 1.5 to 1.6 and brings the
+   buffer alone to 3.5% (codes testbench, compression_pct 9.4% with the filter). The output common
+   mode falls by about 0.2 V. The edge error of code (0, 1) at ss_hot, 1.4 GHz rose from 3.74 to
+   3.81 deg, because the compression of (15, 0) had partly offset it.
+
 Bias
 ----
 
@@ -161,14 +182,24 @@ Reference starved at ss_cold
    are lvt devices, and the switch is 20 um wide, which leaves about 50 mV and 48.9 uA.
 
 Power-down leakage at the fast corner and 100 C
-   In power-down the bias lines pull the gates of the pfet_01v8_lvt current sources to vdd, and at ff
-   and 100 C these leak about 24 nA/um. The macro drew 24.2 uA at 1.62 V and 29.6 uA at 1.98 V
-   (standby testbench), against 0.063 uA at tt. The receiver tail took 9.6 uA, the harmonic-filter
-   buffer tail 4.7 uA and the amplifier tails 9.8 uA, since they mirror the leakage of the feed device
-   about 21 times. Standard-threshold supply switches, off in power-down, brought a scratch copy to
-   2.27 uA, still above 2 uA because of the bias pull-ups and the modulator's selectors. The
-   specification holds power-down current at the typical corner only. Open, and listed in
-   signoff/pending.
+   In power-down the bias lines pull the gates of the pfet current sources to vdd. At ff and 100 C an
+   off pfet_01v8_lvt of 0.5 um length still carries about 110 nA/um with the full supply across it,
+   and a pfet_01v8 of 0.15 um about 97 nA/um. The macro drew 24.4 uA at ff, 1.62 V, 100 C, low R and
+   C and 29.7 uA at ff, 1.98 V, 100 C, high R and C (standby testbench, crossed corners), against
+   0.063 uA at tt. At 1.98 V the receiver tail took 11.2 uA, the amplifier tails 12.4 uA, which they
+   copy from the feed device, and the harmonic-filter buffer tail 5.6 uA.
+
+   Standard-threshold supply switches, off in power-down, brought a scratch copy to 2.27 uA, held up
+   by the bias pull-ups and the modulator's selectors. Standard-Vt devices for the receiver's diode,
+   level device and tail, with hvt static code and word inverters and park devices, gave 14.7 and
+   18.1 uA. The rest came from the lvt diode, feed and buffer tail of the drawn front end. With those
+   standard-Vt too the current fell to 0.12 and 0.19 uA, but the receiver, buffer and amplifier
+   currents fell 8 to 12%, because a standard-Vt diode sits near 1 V Vsd against about 0.65 V on
+   its tails, and the swing at ss, 1.62 V fell to 620 and 421 mVppd. This third version was taken
+   with an 18 um amplifier bias diode and a 450 um receiver tail, which restore the currents (28.5 mW
+   at tt, swing 661 and 466 mVppd). What is left is mostly the reference input through the off lvt
+   iref switch. The receiver pair keeps 0.42 V Vsd at ff_cold, down from 0.47 V, since the
+   standard-Vt level device sets a lower gate level.
 
 Fingered devices
    In some width windows the kit's binned models give a fraction of the current when nf is above 1
@@ -259,6 +290,20 @@ Edges measured before they settled
    At 0.7 GHz four cycles take 5.7 ns, so with 14 ns segments the measured window of the small codes
    began before the coupling had settled, and the codes testbench stopped with "the edges have not
    settled" (tt and ss_cold, 0.7 GHz). Each code holds 14 ns plus four cycles.
+
+Sign-off run too long
+   The clean-clone run of ``.ci/run`` took 50 minutes on 8 cores and 337 CPU minutes, against the 30
+   minutes aimed at, and would have taken over two hours on 2 cores. Three causes were found with
+   ngspice's ``rusage`` on the codes testbench (tt, 1.0 GHz, 80 ns). Netlist parsing and each reset
+   took about 10 s, of which the 30 tree units of the modulator, 180 transistor instances in nested
+   subcircuits, took half. The frontend testbench's 92 runs spent most of their time in these
+   parses. Device evaluation took 72% of the transient, and the default sparse solver was slower
+   than KLU. Each tree is now one tree unit instance with ``m`` and ``mult`` set to its number of
+   units, so the kit scales the mismatch with the area of all the units. The testbenches use KLU, a
+   nominal run sets the tuning word with ``alter`` instead of a reset, and the frontend testbench
+   stops at 16 ns, where its quadrature is within 0.05 deg of its value 8 ns later (ff_cold,
+   1.0 GHz). Nominal figures were unchanged to 1e-6 deg (codes testbench, tt, 1.0 GHz), and the
+   whole configuration took 177 CPU minutes on a loaded machine (``signoff run`` with 4 jobs).
 
 Mismatch dropped after the word search
    The search turns mismatch off for the word and on again for the transient. The flag that told a

@@ -80,7 +80,6 @@ def fet(draw, x, y, width, length, fingers, kind="n", strip=0.29):
     draw.box(implant, x - enclose, y - enclose, x + total + enclose, y + width + enclose)
     if kind == "p":
         draw.box("nwell", x - 0.18, y - 0.18, x + total + 0.18, y + width + 0.18)
-        draw.box("lvtn", x - 0.18, y - 0.18, x + total + 0.18, y + width + 0.18)
     centres = [x + strip / 2 + index * pitch for index in range(fingers + 1)]
     for centre in centres:
         draw.cuts("licon", centre - 0.085, y + 0.06, centre + 0.085, y + width - 0.06)
@@ -381,9 +380,9 @@ STAGES = [
     ("gate", "stage1", 1, 4.0, 2, 1.41, 23.25, "couple"),
     ("stage1", "stage2", 1, 4.0, 2, 1.41, 23.25, None),
     ("gate3", "stage3", 1, 4.0, 2, 1.41, 23.25, "couple2"),
-    ("stage3", "stage4", 4, 4.0, 2, 1.41, 5.81, None),
-    ("gate5", "stage5", 4, 4.0, 2, 1.41, 5.81, "couple4"),
-    ("stage5", "stage6", 4, 4.0, 2, 1.41, 5.81, None),
+    ("stage3", "stage4", 4, 4.0, 2, 1.41, 7.75, None),
+    ("gate5", "stage5", 4, 4.0, 2, 1.41, 7.75, "couple4"),
+    ("stage5", "stage6", 4, 4.0, 2, 1.41, 7.75, None),
     ("stage6", "out", 6, 5.0, 4, 2.85, 12.15, None),
 ]
 TAILS = {"stage1": "tail1", "stage2": "tail2", "stage3": "tail3", "stage4": "tail4", "stage5": "tail5",
@@ -574,10 +573,10 @@ def amplifier_bias(layout):
     column(draw, gate[0], gate[1], nbias_y)
     pad(draw, "m1", "m2", gate[0], nbias_y)
     draw.box("nwell", 0.3, well_y, 6.0, well_y + 13.6)
-    for x, fingers, drain in ((1.0, 2, ib_y), (4.0, 1, nbias_y)):
+    for x, width, fingers, drain in ((1.0, 9.0, 2, ib_y), (4.0, 10.0, 1, nbias_y)):
         ups = {index: vdd_y for index in range(0, fingers + 1, 2)}
         downs = {index: drain for index in range(1, fingers + 1, 2)}
-        centres, gate = mos(draw, x, pfet_y, 10.0, 0.5, fingers, ups, downs, True, "p")
+        centres, gate = mos(draw, x, pfet_y, width, 0.5, fingers, ups, downs, True, "p")
         for index in ups:
             draw.cuts("mcon", centres[index] - 0.085, well_tap_y + 0.12, centres[index] + 0.085, well_tap_y + 0.29)
         column(draw, gate[0], gate[1], ib_y)

@@ -300,8 +300,29 @@ def test_code_settling_of_a_decaying_phase_error(tmp_path):
                                  for k in np.minimum((time // 12e-9).astype(int), len(EIGHTEEN) - 1)]) + error)
     columns["vout"] = 0.2 * np.cos(2 * np.pi * FREQ * time + phase + 0.7)
     write_table(tmp_path / "codes.txt", columns)
-    settling = measure.codes(str(tmp_path), FREQ, 1.8)["code_settling_ns"]
-    assert 4.3 < settling < 5.2
+    figures = measure.codes(str(tmp_path), FREQ, 1.8)
+    assert 4.3 < figures["code_settling_ns"] < 5.2
+    assert 4.3 < figures["ring_settling_ns"] < 5.2
+
+
+def test_ring_settling_leaves_out_steps_into_small_codes(tmp_path):
+    # (1, 0) starts 10 deg off and decays with 2 ns, a ring code 10 deg off with 1 ns
+    for slow, fast in (((1, 0), (8, 13)), ((8, 13), (1, 0))):
+        columns = code_waveforms(EIGHTEEN, 12e-9, {})
+        time = columns["time"]
+        index = np.minimum((time // 12e-9).astype(int), len(EIGHTEEN) - 1)
+        error = np.zeros_like(time)
+        for weights, tau in ((slow, 2e-9), (fast, 1e-9)):
+            start = EIGHTEEN.index(weights) * 12e-9
+            held = (time >= start) & (time < start + 12e-9)
+            error = np.where(held, 10.0 * np.exp(-(time - start) / tau), error)
+        angle = np.array([measure.code_angle_deg(EIGHTEEN[k]) for k in index])
+        columns["vout"] = 0.2 * np.cos(2 * np.pi * FREQ * time + np.radians(angle + error) + 0.7)
+        write_table(tmp_path / "codes.txt", columns)
+        figures = measure.codes(str(tmp_path), FREQ, 1.8)
+        assert 4.3 < figures["code_settling_ns"] < 5.2
+        expected = 4.6 if slow == (8, 13) else 2.3
+        assert abs(figures["ring_settling_ns"] - expected) < 0.5
 
 
 def test_edge_settling_needs_both_edges():
