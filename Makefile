@@ -32,9 +32,26 @@ $(SEQUENCER): build/rtl/wake_sequencer.json tools/netlist_to_spice.py $(VENV)/re
 main: all
 	$(WITH_VENV) signoff sim signoff/phase_rotator.toml rotate --corner tt
 
+# the drawn blocks' configurations are small, so they run beside the macro's, each into a log
+# that is printed once all have ended
+BLOCKS := $(filter-out signoff/phase_rotator.toml,$(CONFIGS))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; \
+	for config in $(BLOCKS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(WITH_VENV) signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	$(WITH_VENV) signoff run signoff/phase_rotator.toml || status=1; \
+	wait; \
+	for config in $(BLOCKS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -33,10 +33,10 @@ set tune_q_n = search_qn
 alterparam search_on = 0
 reset
 
-* ten control cycles after 10 ns of start-up
+* five control cycles after 10 ns of start-up
 save vdd#branch
-tran 20p 110n
-meas tran supply_a avg vdd#branch from=10n to=110n
+tran 20p 60n
+meas tran supply_a avg vdd#branch from=10n to=60n
 let supply_ua = -1e6*supply_a
 print supply_ua
 .endc

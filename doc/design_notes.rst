@@ -144,7 +144,9 @@ Small codes lose their edges with mismatch
 Swing collapses at low R and C
    The output swing of code (15, 0) at 1.4 GHz falls to 105 mVppd at ff, 1.62 V, 100 C with low R
    and C, and to 110 mVppd at ss, 1.62 V, 100 C with low R and C, while the same testbench gives 469
-   to 674 mVppd at ss_cold (swing testbench, crossed corners, 1.4 GHz). Between ss_cold at 0 C and
+   to 674 mVppd at ss_cold (swing testbench, crossed corners, 1.4 GHz). After the later amplifier
+   and buffer changes the figures are 124 and 139 mVppd, and 530 to 697 mVppd at ss_cold
+   (commit 4676e08). Between ss_cold at 0 C and
    the fast crossing at 100 C the gain from the modulator to the output moves 4.6 times (AC analysis
    of the filter and buffer on the testbench's word). The poles give 1.5 and 1.24 of this, because
    they are formed mostly with gate and switch capacitance that does not follow the MIM corner. Each
@@ -302,8 +304,20 @@ Sign-off run too long
    units, so the kit scales the mismatch with the area of all the units. The testbenches use KLU, a
    nominal run sets the tuning word with ``alter`` instead of a reset, and the frontend testbench
    stops at 16 ns, where its quadrature is within 0.05 deg of its value 8 ns later (ff_cold,
-   1.0 GHz). Nominal figures were unchanged to 1e-6 deg (codes testbench, tt, 1.0 GHz), and the
-   whole configuration took 177 CPU minutes on a loaded machine (``signoff run`` with 4 jobs).
+   1.0 GHz). Nominal figures were unchanged to 1e-6 deg (codes testbench, tt, 1.0 GHz). The
+   clean-clone run of commit 4676e08 took 32.6 minutes on 8 cores and 208 CPU minutes, still over
+   the aim. Its last minutes were serial, with the four drawn blocks' configurations run one after
+   another and the planted bias fault's 110 ns standby run alone at the end. The drawn blocks'
+   configurations now run beside the macro's, and the standby testbench averages five control
+   cycles instead of ten (0.0050 against 0.0048 uA at tt).
+
+   Three further cuts were tried and not taken. A time step of a 36th of a clock period, the
+   resolution that 20 ps gives at 1.4 GHz, saved about 12% of a 1.0 GHz transient but moved the
+   phase and edge figures by up to 0.24 deg at 0.7 and 1.0 GHz (codes testbench, tt and ss_hot). A
+   rotate testbench that changes code at 150 ns instead of 190 ns saved 16%, but ``ready`` rises at
+   about 176 ns, so codes would change before it. Leaving the search copy of the front end out of
+   the rotate and standby netlists with ``.if`` after the word search stopped ngspice with
+   undefined parameters of the kit's models.
 
 Mismatch dropped after the word search
    The search turns mismatch off for the word and on again for the transient. The flag that told a

@@ -174,8 +174,9 @@ codes testbench at two corners, and worked the rest by hand.
      - The gates return to a mirrored level of about 0.39 V that follows the drains over the
        corners.
      - frontend at every corner, headroom_receiver_pair_v
-     - Minimum pair Vsd over a cycle 0.46 V at ff_cold and 0.59 V at ss_cold, 1.0 GHz (0.17 and
-       0.25 V before). Rows met.
+     - Minimum pair Vsd over a cycle 0.42 V at ff_cold and 0.54 V at ss_cold, 1.0 GHz (0.17 and
+       0.25 V before), with the standard-Vt level device of the power-down fix (run of commit
+       4676e08). Rows met.
    * - R4
      - The design notes, the sequencer's comment and the amplifier's comment disagreed with the
        netlists, and the README table lacked the residue_cut row.
@@ -202,7 +203,8 @@ plan's own review of that revision. The built circuit, circuits/summing_filter.s
 circuits/pfet_tuning_bank.spice, was then reviewed from the specification, the plan and the netlists
 alone, with simulations under a scratch folder, which gave cases N1 to N7. Runs are ``signoff sim``
 of the named testbench, with the polyphase filter, amplifiers and amplifier bias extracted unless
-the row says schematic.
+the row says schematic. Rows N2 to N6 give the figures of the clean-clone sign-off run of commit
+4676e08, after their fixes.
 
 .. list-table::
    :header-rows: 1
@@ -265,49 +267,53 @@ the row says schematic.
        devices while the coupling settles, because the filter gains more below the clock than at
        it.
      - medium
-     - Open. The settling time of a code step is stated in the datasheet. Listed in
-       signoff/pending.
-     - codes at every corner, code_settling_ns
-     - 8.4 to 13.5 ns to within 1 deg of the final edge phase.
+     - None. A lane steps between codes of the ring, where a 30 deg step keeps its zero crossings
+       and settles sooner. Both settling times are stated in the datasheet.
+     - codes at every corner, code_settling_ns and ring_settling_ns
+     - Every step 7.6 to 13.0 ns, steps between ring codes 4.9 to 10.0 ns, to within 1 deg of the
+       final edge phase.
    * - N3
      - The make-up gain raised the buffer's input, so the buffer compresses code (15, 15) by up to
        22.6% at ss_cold, 1.0 GHz.
      - medium
-     - Open. The buffer keeps zero crossings in place, and the (15, 15) edges stay within 1.4 deg.
-       Listed in signoff/pending.
+     - The buffer's degeneration is about 240 Ohm and its loads about 400 Ohm at ss, so its gain of
+       1.5 to 1.6 is set mostly by a resistor ratio and stays linear to code (15, 15).
      - codes at every corner, compression_pct
-     - No row fails.
+     - At most 9.2% at ss_cold, 1.0 GHz, 6.1% of it in the summing filter. Rows met.
    * - N4
      - The filter's output common mode is 0.13 V below the modulator's, which leaves the buffer
        tail at 0.297 V Vds against 0.300 V Vdsat at ss_hot.
      - medium
-     - Open. Listed in signoff/pending.
-     - swing at ss_cold, 100 C, and codes at ss_hot
-     - Rows met.
+     - The buffer's tail diode and every tail it feeds are 2.5 times wider, with the ratios kept.
+     - operating point of the swing testbench at ss_hot and ss_cold (scratch copy with Vdsat
+       probes), and the rows at every corner
+     - Buffer tail 0.295 V Vds against 0.203 V Vdsat at ss_hot, 0.289 V against 0.149 V at
+       ss_cold. Rows met.
    * - N5
      - Active power 28.7 mW at tt, 1.4 GHz, a margin of 4.4%.
      - medium
      - None. The row is met.
      - power at tt, 1.4 GHz (row active_power)
-     - Met.
+     - 28.2 mW, a margin of 6%.
    * - N6
      - Poles 2 and 3 are formed with gate capacitance and do not follow the polyphase pole, so the
        edge margin at ss_hot, 1.4 GHz is 6.5%.
      - medium
-     - MIM capacitors on poles 2 and 3 were tried and lost gain (design notes). Open, listed in
-       signoff/pending.
-     - codes at ss_hot, 1.4 GHz (row code_edge_phase)
-     - 3.74 deg against 4 deg.
+     - None. MIM capacitors on poles 2 and 3 were tried and lost gain (design notes), and the row
+       holds at every corner and at the six crossings.
+     - codes at every corner and frequency (row code_edge_phase)
+     - 3.68 deg against 4 deg at ss_hot, 1.4 GHz, a margin of 8%.
    * - N7
      - The banks of the filter add about 2.8 mV rms of noise at its output (scratch ``.noise`` run
        at ss_hot), about 1.8 ps rms at code (15, 0).
      - low
-     - Open until the jitter estimate is built, which must include the filter.
+     - Open until the jitter estimate of the model is built, which must include the filter. Listed
+       in signoff/pending.
      - none yet
      - none yet
 
-Checked and found to hold: standby current 0.063 uA at tt, wake-up 87.75 and 88.5 ns at ss_cold
-and ss_hot, third-harmonic suppression from the modulator to the output of 20.4 to 24.3 dB at every
+Checked and found to hold: standby current 0.063 uA at tt (0.0048 uA after the power-down fix),
+wake-up 87.75 and 88.5 ns at ss_cold and ss_hot, third-harmonic suppression from the modulator to the output of 20.4 to 24.3 dB at every
 locked corner from 0.7 to 1.4 GHz, the pfet bank switches (1.30 to 1.70 V of overdrive on, on
 resistance 4.5 to 7.1% of the largest segment, off gates 0.28 to 0.30 V above the channel), the
 filter's tail currents (474 to 546 uA) and headroom (tail Vds 0.36 to 0.85 V, pairs at least
@@ -317,12 +323,12 @@ coupling's corner (about 115 MHz at ss_cold).
 Testbench time
 --------------
 
-The clean-clone run of ``.ci/run`` on commit 6c325ee took 50 minutes on 8 cores (3002 s from build to
-verdict, 337 CPU minutes), over the 30 minutes aimed at, and was not run on 2 cores. The time per run
-below is wall time with every core loaded, which is close to its CPU time. The extracted front end,
-the 18 longer codes segments and the 10 mismatch samples of the codes testbench account for most of
-the growth from the 100 CPU minutes of the first transistor-level version. The overrun is listed in
-signoff/pending.
+The clean-clone run of ``.ci/run`` on commit 4676e08 took 32.6 minutes on 8 cores (1956 s from build
+to verdict, 208 CPU minutes), against 50 minutes and 337 CPU minutes on commit 6c325ee, and is still
+over the 30 minutes aimed at. The same commit took TWO_CORE on 2 cores (``taskset`` to two cores,
+``nproc`` 2). The time per run below is wall time on 8 cores with every core loaded, which is close
+to its CPU time. The cuts and the attempts that were not taken are in the design notes, and the
+overrun is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -332,25 +338,25 @@ signoff/pending.
      - Minutes a run
      - Minutes in all
    * - codes
-     - 22
-     - 6.1 to 8.7
-     - 161
-   * - frontend
-     - 92
-     - 0.8 to 2.1
+     - 25
+     - 3.0 to 5.3
      - 106
+   * - frontend
+     - 95
+     - 0.3 to 0.9
+     - 48
    * - rotate
-     - 4
-     - 13.9 to 15.3
-     - 58
+     - 5
+     - 7.9 to 8.6
+     - 41
    * - standby (and its planted fault)
      - 2
-     - 4 to 6
-     - 10
+     - 3.2 to 3.4
+     - 7
    * - limiting, swing, power
-     - 7
-     - 0.8 to 1.3
-     - 7
+     - 9
+     - 0.4 to 0.7
+     - 5
    * - analog configurations of the four drawn blocks, with the layout fault
      - 4
      - 0.2 to 0.5

@@ -24,8 +24,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 
-with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "phase_rotator.limits.toml"), "rb") as limits:
-    VDD = {corner["name"]: corner["vdd"] for corner in tomllib.load(limits)["corner"]}
+VDD = {}
+for name in ("phase_rotator.limits.toml", "phase_rotator.toml"):
+    with open(os.path.join(os.path.dirname(__file__), "..", "signoff", name), "rb") as config:
+        VDD.update({corner["name"]: corner["vdd"] for corner in tomllib.load(config).get("corner", [])})
 
 
 def point(folder):

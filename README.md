@@ -22,8 +22,8 @@ filter to the amplifiers is drawn in `layout/front_end.py`.
 
 ## Results
 
-The table below was written from the report of `.ci/run` in a clean clone of commit 6c325ee (8 cores,
-50 minutes).
+The table below was written from the report of `.ci/run` in a clean clone of commit 4676e08 (8 cores,
+32.6 minutes).
 
 <!-- results table: written by tools/results_table.py from build/signoff/phase_rotator/report.json -->
 Sign-off verdict of this report: OPEN. Figures are worst cases over
@@ -31,29 +31,30 @@ the corners and samples of each row, from `signoff run signoff/phase_rotator.tom
 
 | Row | Limit | Worst result | Where | Status | From |
 |---|---|---|---|---|---|
-| quadrature | min -4.0 max 4.0 deg | -1.939 deg | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
-| amplitude | min -0.5 max 0.5 dB | 0.3339 dB | ss_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
-| quadrature_band | min -3.0 max 3.0 deg | 1.47 deg | ss_hot 1.4 GHz | met (stretch) | extracted front end, schematic rest |
-| code_phase | max 4.0 deg | 2.935 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| quadrature | min -4.0 max 4.0 deg | -2.704 deg | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
+| amplitude | min -0.5 max 0.5 dB | -0.2873 dB | ss_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
+| quadrature_band | min -3.0 max 3.0 deg | 1.855 deg | ss_hot 1.4 GHz | met (stretch) | extracted front end, schematic rest |
+| code_phase | max 4.0 deg | 2.953 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
 | code_phase_model | max 4.0 deg |  |  | not built, pending |  |
 | model_agreement | max 2.0 deg |  |  | not built, pending |  |
 | jitter_estimate | none |  |  | not built (stretch) |  |
-| swing | min 300 mVppd | 469.2 mVppd | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
-| active_power | max 30 mW | 28.68 mW | tt 1.4 GHz | met | extracted front end, schematic rest |
-| standby_current | max 2 uA | 0.06306 uA | tt | met | extracted front end, schematic rest |
-| wake_up | max 150 ns | 88.5 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
-| function_typical | max 4.0 deg | 0.3961 deg | tt 1 GHz | met | extracted front end, schematic rest |
-| function | max 4.0 deg | 1.248 deg | ff_cold 1 GHz | met | extracted front end, schematic rest |
+| swing | min 300 mVppd | 530 mVppd | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
+| active_power | max 30 mW | 28.18 mW | tt 1.4 GHz | met | extracted front end, schematic rest |
+| standby_current | max 2 uA | 0.004844 uA | tt | met | extracted front end, schematic rest |
+| wake_up | max 150 ns | 88.75 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
+| function_typical | max 4.0 deg | 0.4458 deg | tt 1 GHz | met | extracted front end, schematic rest |
+| function | max 4.0 deg | 1.334 deg | ff_cold 1 GHz | met | extracted front end, schematic rest |
 | sequencer_checks | max 0 |  |  | not built, pending |  |
 | sequencer_reset | max 0 |  |  | not built, pending |  |
 | sequencer_routing | max 0 |  |  | not built, pending |  |
 | sequencer_setup | min 0 ns |  |  | not built, pending |  |
 | sequencer_hold | min 0 ns |  |  | not built, pending |  |
-| ready_after_settled | max 0 ns | -72.01 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
-| residue_cut | max 0.333 | 0.007988 | tt 1 GHz | met | extracted front end, schematic rest |
-| code_edge_phase | max 4.0 deg | 3.74 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
-| code_edge_phase_mismatch | max 4.0 deg | 2.404 deg | tt 1 GHz sample 5 | met | extracted front end, schematic rest |
-| code_edge_phase_small_mismatch | max 4.0 deg | 180 deg | tt 1 GHz sample 2 | missed (stretch) | extracted front end, schematic rest |
+| ready_after_settled | max 0 ns | -71.76 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
+| residue_cut | max 0.333 | 0.092 | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest |
+| residue_cut_crossed | max 0.333 | 0.3256 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_edge_phase | max 4.0 deg | 3.676 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_edge_phase_mismatch | max 4.0 deg | 2.588 deg | tt 1 GHz sample 7 | met | extracted front end, schematic rest |
+| code_edge_phase_small_mismatch | max 4.0 deg | 180 deg | tt 1 GHz sample 1 | missed (stretch) | extracted front end, schematic rest |
 <!-- end of results table -->
 
 ## Commands
