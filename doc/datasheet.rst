@@ -5,7 +5,7 @@ The macro rotates a 0.7 to 1.4 GHz differential clock through 360 degrees under 
 code on SKY130 at 1.62 to 1.98 V and 0 to 100 C. The harmonic filter, the polyphase filter with
 their eight tuning banks, both limiting amplifiers and their shared bias are drawn, and every
 figure below is simulated with those blocks extracted (capacitance only) and the rest as schematics
-with estimated wire loads, from ``signoff run signoff/phase_rotator.toml`` (the clean-clone run of ``.ci/run`` on commit 4676e08) unless another run is named.
+with estimated wire loads, from ``signoff run signoff/phase_rotator.toml`` (the clean-clone run of ``.ci/run`` on commit 17a865d) unless another run is named.
 
 Operation
 ---------
@@ -103,7 +103,7 @@ Performance
      - 28.2 mW at tt
    * - Power-down supply current, clocks running
      - 2 uA
-     - 0.0048 uA at tt
+     - 0.0050 uA at tt
    * - Wake-up to 5 degrees and 1 dB, edges within 5 degrees
      - 150 ns
      - 88.75 ns at ss_hot

@@ -311,13 +311,14 @@ Sign-off run too long
    configurations now run beside the macro's, and the standby testbench averages five control
    cycles instead of ten (0.0050 against 0.0048 uA at tt).
 
-   Three further cuts were tried and not taken. A time step of a 36th of a clock period, the
+   Four further cuts were tried and not taken. A time step of a 36th of a clock period, the
    resolution that 20 ps gives at 1.4 GHz, saved about 12% of a 1.0 GHz transient but moved the
    phase and edge figures by up to 0.24 deg at 0.7 and 1.0 GHz (codes testbench, tt and ss_hot). A
    rotate testbench that changes code at 150 ns instead of 190 ns saved 16%, but ``ready`` rises at
    about 176 ns, so codes would change before it. Leaving the search copy of the front end out of
    the rotate and standby netlists with ``.if`` after the word search stopped ngspice with
-   undefined parameters of the kit's models.
+   undefined parameters of the kit's models. ngspice's device bypass saved 23% of a transient, but
+   the edges of the codes testbench then failed to settle within 1 deg (ss_hot, 1.4 GHz).
 
 Mismatch dropped after the word search
    The search turns mismatch off for the word and on again for the transient. The flag that told a

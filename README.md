@@ -22,8 +22,9 @@ filter to the amplifiers is drawn in `layout/front_end.py`.
 
 ## Results
 
-The table below was written from the report of `.ci/run` in a clean clone of commit 4676e08 (8 cores,
-32.6 minutes).
+The table below was written from the report of `.ci/run` in a clean clone of commit 17a865d, run on
+6 of the machine's 8 cores (41.7 minutes). Commit 4676e08, with the same circuits, took 32.6 minutes
+on all 8.
 
 <!-- results table: written by tools/results_table.py from build/signoff/phase_rotator/report.json -->
 Sign-off verdict of this report: OPEN. Figures are worst cases over
@@ -40,7 +41,7 @@ the corners and samples of each row, from `signoff run signoff/phase_rotator.tom
 | jitter_estimate | none |  |  | not built (stretch) |  |
 | swing | min 300 mVppd | 530 mVppd | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
 | active_power | max 30 mW | 28.18 mW | tt 1.4 GHz | met | extracted front end, schematic rest |
-| standby_current | max 2 uA | 0.004844 uA | tt | met | extracted front end, schematic rest |
+| standby_current | max 2 uA | 0.005007 uA | tt | met | extracted front end, schematic rest |
 | wake_up | max 150 ns | 88.75 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
 | function_typical | max 4.0 deg | 0.4458 deg | tt 1 GHz | met | extracted front end, schematic rest |
 | function | max 4.0 deg | 1.334 deg | ff_cold 1 GHz | met | extracted front end, schematic rest |
@@ -52,6 +53,7 @@ the corners and samples of each row, from `signoff run signoff/phase_rotator.tom
 | ready_after_settled | max 0 ns | -71.76 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
 | residue_cut | max 0.333 | 0.092 | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest |
 | residue_cut_crossed | max 0.333 | 0.3256 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
+| standby_current_crossed | max 2 uA | 0.118 uA | ff_rc_low_hot | met | extracted front end, schematic rest |
 | code_edge_phase | max 4.0 deg | 3.676 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
 | code_edge_phase_mismatch | max 4.0 deg | 2.588 deg | tt 1 GHz sample 7 | met | extracted front end, schematic rest |
 | code_edge_phase_small_mismatch | max 4.0 deg | 180 deg | tt 1 GHz sample 1 | missed (stretch) | extracted front end, schematic rest |
