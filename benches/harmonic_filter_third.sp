@@ -44,15 +44,7 @@ let best_error = 1e9
 let word = 0
 while word < 16
   let set_word = word
-.include tune_bits.inc
-  let level0 = supply*tune_bit0
-  let level1 = supply*tune_bit1
-  let level2 = supply*tune_bit2
-  let level3 = supply*tune_bit3
-  alter @vtune0[dc] = $&level0
-  alter @vtune1[dc] = $&level1
-  alter @vtune2[dc] = $&level2
-  alter @vtune3[dc] = $&level3
+.include tune_sources.inc
   ac lin 1 $&freq_hz $&freq_hz
   let ratio = mag(v(qp) - v(qn))/mag(v(ip) - v(in))
   let error = abs(ln(ratio))
@@ -64,15 +56,7 @@ while word < 16
   let word = word + 1
 end
 let set_word = best_word
-.include tune_bits.inc
-let level0 = supply*tune_bit0
-let level1 = supply*tune_bit1
-let level2 = supply*tune_bit2
-let level3 = supply*tune_bit3
-alter @vtune0[dc] = $&level0
-alter @vtune1[dc] = $&level1
-alter @vtune2[dc] = $&level2
-alter @vtune3[dc] = $&level3
+.include tune_sources.inc
 print best_word
 
 * twelve cycles, the last four analysed on a uniform 2 ps grid

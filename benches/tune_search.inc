@@ -11,15 +11,7 @@ let best_error = 1e9
 let word = 0
 while word < 16
   let set_word = word
-.include tune_bits.inc
-  let level0 = supply*tune_bit0
-  let level1 = supply*tune_bit1
-  let level2 = supply*tune_bit2
-  let level3 = supply*tune_bit3
-  alter @vtune0[dc] = $&level0
-  alter @vtune1[dc] = $&level1
-  alter @vtune2[dc] = $&level2
-  alter @vtune3[dc] = $&level3
+.include tune_sources.inc
   ac lin 1 $&freq_hz $&freq_hz
   let ratio = mag(v($tune_q_p) - v($tune_q_n))/mag(v($tune_i_p) - v($tune_i_n))
   let error = abs(ln(ratio))
@@ -38,14 +30,7 @@ if mismatch_run > 0.5
   alterparam MC_MM_SWITCH = 1
   reset
 else
-  let level0 = supply*tune_bit0
-  let level1 = supply*tune_bit1
-  let level2 = supply*tune_bit2
-  let level3 = supply*tune_bit3
-  alter @vtune0[dc] = $&level0
-  alter @vtune1[dc] = $&level1
-  alter @vtune2[dc] = $&level2
-  alter @vtune3[dc] = $&level3
+.include tune_sources.inc
 end
 let tune_word = best_word
 let tune_residue_db = 20*best_error/ln(10)
