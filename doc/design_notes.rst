@@ -201,7 +201,10 @@ Power-down leakage at the fast corner and 100 C
    with an 18 um amplifier bias diode and a 450 um receiver tail, which restore the currents (28.5 mW
    at tt, swing 661 and 466 mVppd). What is left is mostly the reference input through the off lvt
    iref switch. The receiver pair keeps 0.42 V Vsd at ff_cold, down from 0.47 V, since the
-   standard-Vt level device sets a lower gate level.
+   standard-Vt level device sets a lower gate level. The amplifier level fell 3 to 5%, and at the
+   crossing where the amplifiers limit least the residue rose from 0.225 to 0.326 against 0.333
+   (limiting testbench, ff_rc_low_hot, 1.4 GHz, run of commit 4676e08), the thinnest margin of any
+   row.
 
 Fingered devices
    In some width windows the kit's binned models give a fraction of the current when nf is above 1
