@@ -153,8 +153,8 @@ def code_angle_deg(weights):
     return math.degrees(math.atan2(weights[1], weights[0]))
 
 
-def code_segments(table, threshold):
-    """(start, stop, weights) for each stretch of time over which the code bits hold."""
+def bit_segments(table, threshold):
+    """(start, stop, bits c9..c0) for each stretch of time over which the code bits hold."""
     time = column(table, "time")
     levels = np.array([column(table, f"c{bit}") > threshold for bit in range(9, -1, -1)]).T
     change = np.flatnonzero(np.any(levels[1:] != levels[:-1], axis=1)) + 1
@@ -163,8 +163,13 @@ def code_segments(table, threshold):
     for first, last in zip(bounds[:-1], bounds[1:]):
         if last - first < 2:
             continue
-        segments.append((time[first], time[last], code_weights([int(bit) for bit in levels[first]])))
+        segments.append((time[first], time[last], [int(bit) for bit in levels[first]]))
     return segments
+
+
+def code_segments(table, threshold):
+    """(start, stop, weights) for each stretch of time over which the code bits hold."""
+    return [(start, stop, code_weights(bits)) for start, stop, bits in bit_segments(table, threshold)]
 
 
 def long_segments(segments, freq, cycles, guard=0.1e-9, settle=2e-9):
@@ -390,6 +395,51 @@ def codes(folder, freq, vdd):
     return figures
 
 
+def code_number(bits):
+    return int("".join(str(bit) for bit in bits), 2)
+
+
+def every_code(folder, freq, vdd, cycles=4):
+    """Fundamental, rising and falling edge error of each code of a codes_all deck, keyed by its
+    10-bit number, after the deck's first segment, which must be code (15, 0)."""
+    table = read_table(os.path.join(folder, "codes.txt"))
+    time, signal = column(table, "time"), column(table, "vout")
+    windows = [(stop, code_number(bits)) for _, stop, bits in
+               long_segments(bit_segments(table, vdd / 2), freq, cycles)]
+    if not windows or windows[0][1] != 0b0111100000:
+        raise MeasureError("the first measured code is not (15, 0)")
+    reference_stop = windows[0][0]
+    base = phase_deg(phasor(time, signal, freq, reference_stop, cycles))
+    base_edges = edge_phases(time, signal, freq, reference_stop, cycles)
+    errors = {}
+    for stop, number in windows[1:]:
+        weights = code_weights([int(bit) for bit in format(number, "010b")])
+        if weights == (0, 0):
+            continue
+        angle = code_angle_deg(weights) - code_angle_deg((15, 0))
+        fundamental = wrap_deg(phase_deg(phasor(time, signal, freq, stop, cycles)) - base - angle)
+        try:
+            edges = [wrap_deg(phase - reference - angle)
+                     for phase, reference in zip(edge_phases(time, signal, freq, stop, cycles), base_edges)]
+        except MeasureError:
+            edges = [180.0, 180.0]
+        errors[number] = (fundamental, *edges)
+    return errors
+
+
+def codes_all(folder, freq, vdd):
+    errors = every_code(folder, freq, vdd)
+    figures = {}
+    for number, (fundamental, rising, falling) in sorted(errors.items()):
+        figures[f"fundamental_{number}_deg"] = fundamental
+        figures[f"rising_{number}_deg"] = rising
+        figures[f"falling_{number}_deg"] = falling
+    figures["measured_codes"] = len(errors)
+    figures["worst_fundamental_deg"] = abs(worst(row[0] for row in errors.values()))
+    figures["worst_edge_deg"] = abs(worst(value for row in errors.values() for value in row[1:]))
+    return figures
+
+
 def rotate(folder, freq, vdd):
     table = read_table(os.path.join(folder, "rotate.txt"))
     time, out = column(table, "time"), column(table, "vout")
@@ -437,10 +487,10 @@ def main(argv):
         figures = swing(folder, freq)
     elif bench == "limiting":
         figures = limiting(folder, freq)
-    elif bench in ("codes", "rotate"):
+    elif bench in ("codes", "rotate", "codes_all"):
         if not 1.0 < vdd < 2.5:
             raise MeasureError("SIGNOFF_VDD is not set")
-        figures = (codes if bench == "codes" else rotate)(folder, freq, vdd)
+        figures = {"codes": codes, "rotate": rotate, "codes_all": codes_all}[bench](folder, freq, vdd)
     else:
         raise MeasureError(f"no bench named {bench}")
     for name, value in figures.items():

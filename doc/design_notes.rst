@@ -175,6 +175,17 @@ Buffer compresses the largest codes
    mode falls by about 0.2 V. The edge error of code (0, 1) at ss_hot, 1.4 GHz rose from 3.74 to
    3.81 deg, because the compression of (15, 0) had partly offset it.
 
+Negative codes lag
+   Every code with a negative weight lagged its positive twin by about 0.55 deg at the modulator
+   output, for example (-15, 0) at -0.55 deg and (0, -15) at -0.85 deg against -0.31 deg for
+   (0, 15) (codes testbench, tt, 1.0 GHz). The positive set of polarity switches took its gates
+   straight from the code pin, and the negative set from a minimum inverter (0.5 um nfet), whose
+   output could not hold about 0.3 pF of switch gate at AC ground, so those gates followed the
+   clock. Each sign bit now drives two equal inverters (4 um nfet, 8 um hvt pfet), one for each set,
+   and the pin sees one small gate. The twins then agree within 0.01 deg ((-15, 0) at 0.002 deg,
+   (0, -15) at -0.303 deg), and the worst fundamental error of the ring codes fell from 0.85 to
+   0.30 deg (same testbench).
+
 Bias
 ----
 
@@ -221,6 +232,23 @@ ready before the output settles
    counts as the first edge, so with eight cycles after ``en_back`` the ready output rose 145.8 ns after
    the release (ngspice, tt, sequencer netlist), before the 150 ns that the output may take to settle.
    ready is taken nine cycles after ``en_back``.
+
+Unknown outputs read as unknown in Icarus
+   In Icarus 13, ``$isunknown`` of a concatenation of net bit-selects returned 1 even when every bit
+   was 0 or 1. The reset testbench copies the outputs into a variable before it tests them.
+
+Final report stage hung
+   The flow's final report stopped for over 10 minutes after GUI-0111, on the output of the dummy
+   load that the clock tree builder adds, which has no net. The tree is built with
+   ``-dont_use_dummy_load``, and the whole flow takes about 90 s.
+
+Slow enable edges
+   The flow's port buffering chose clkdlybuf4s15_1, a delay cell, which gave ``en_bias`` a 0.73 ns
+   edge and 0.9 ns of delay at the slow corner. The ports are buffered with buf_4.
+
+Derate command refused
+   ``set_timing_derate -early 0.95 -late 1.05`` stops OpenSTA with STA-0110, so the early and late
+   derates are given in two commands.
 
 Layout
 ------
@@ -328,3 +356,34 @@ Mismatch dropped after the word search
    mismatch run from a nominal one was a ``.csparam`` of MC_MM_SWITCH, which the reset after the
    search re-evaluated to zero, so every sample ran nominal and signoff reported twenty equal samples.
    The flag is copied to a vector before the first reset.
+
+Model
+-----
+
+Word rule moved by the code
+   The model first searched its word with the modulator at code (15, 15) and chose word 5, where
+   the testbenches choose 6 (tt, 1.0 GHz). The search reads ``|Q/I|`` at the amplifier outputs,
+   and at a balanced operating point the amplifiers' gain still depends on the load of the trees,
+   which an on tree raises, so the ratio moved by about 0.8 dB between the two codes. The model
+   now searches at code (15, 0), as the testbenches do.
+
+Negative codes and small codes
+   With one waveform for each axis, scaled and negated, the model missed the transistors by up to
+   1.2 deg (codes testbench against the model, tt, 1.0 GHz, before the sign buffers). The
+   modulator run now holds both signs of each axis, and an axis whose amplifier drives fewer on
+   units leads in proportion to the share of the fifteen units that are off, as the amplifier
+   output runs at code (0, 15) show. The worst difference fell to 0.57 deg. The small codes still
+   lead the model by about 0.57 deg, since the load of one tree unit is not linear in its share.
+
+Model runs differ from bare ngspice
+   Block runs started by hand outside signoff gave 2.5% less polyphase amplitude than the same
+   decks run under ``signoff sim``, whose ngspice runs in the compatibility mode ``hs a``. Every
+   figure of the model is from runs under signoff.
+
+Jitter of the front end
+   Referred to the clock pins, the front end's ``.noise`` at its balanced operating point gave 15 to
+   43 mV rms, because the amplifiers' small-signal gain falls to 0.46 at 2 GHz and to 0.005 at
+   1 MHz, so their own noise referred back through it grows without bound. The estimate takes the
+   noise at the amplifier inputs instead, where the signal is still a 35 mVppd sine, over the slope
+   of that sine. The amplifiers' own noise is not in the estimate.
+

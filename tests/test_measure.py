@@ -349,3 +349,46 @@ def test_rotate_bench_waits_for_the_edges(tmp_path):
     write_table(tmp_path / "rotate.txt", columns)
     figures = measure.rotate(str(tmp_path), FREQ, 1.8)
     assert 7.8 < figures["wake_ns"] < 9.3
+
+
+# every code
+
+def test_every_code_reports_planted_errors_by_code_number(tmp_path):
+    codes = [(15, 0), (0, 15), (-7, 3), (2, -9)]
+    write_table(tmp_path / "codes.txt", code_waveforms(codes, 10e-9, {(0, 15): 2.5, (-7, 3): -1.25}))
+    errors = measure.every_code(str(tmp_path), FREQ, 1.8)
+    assert set(errors) == {0b0000001111, 0b1011100011, 0b0001011001}
+    fundamental, rising, falling = errors[0b0000001111]
+    assert fundamental == pytest.approx(2.5, abs=0.02)
+    assert rising == pytest.approx(2.5, abs=0.05) and falling == pytest.approx(2.5, abs=0.05)
+    assert errors[0b1011100011][0] == pytest.approx(-1.25, abs=0.02)
+    assert errors[0b0001011001][0] == pytest.approx(0.0, abs=0.02)
+
+
+def test_every_code_keeps_the_sign_of_zero(tmp_path):
+    # (0, 5) and (-0, 5) hold the same weights but are two codes
+    codes = [(15, 0), (0, 5), (0, 5)]
+    columns = code_waveforms(codes, 10e-9, {})
+    negative_zero = (columns["time"] >= 20e-9)
+    columns["c9"] = np.where(negative_zero, 1.8, columns["c9"])
+    write_table(tmp_path / "codes.txt", columns)
+    assert set(measure.every_code(str(tmp_path), FREQ, 1.8)) == {0b0000000101, 0b1000000101}
+
+
+def test_every_code_without_edges_counts_half_a_turn(tmp_path):
+    codes = [(15, 0), (1, 1), (0, 15)]
+    columns = code_waveforms(codes, 10e-9, {(0, 15): -3.0})
+    held = (columns["time"] >= 10e-9) & (columns["time"] < 20e-9)
+    columns["vout"] = np.where(held, 0.05, columns["vout"])
+    write_table(tmp_path / "codes.txt", columns)
+    figures = measure.codes_all(str(tmp_path), FREQ, 1.8)
+    assert figures["rising_33_deg"] == 180.0 and figures["falling_33_deg"] == 180.0
+    assert figures["fundamental_15_deg"] == pytest.approx(-3.0, abs=0.02)
+    assert figures["measured_codes"] == 2
+    assert figures["worst_edge_deg"] == 180.0
+
+
+def test_every_code_needs_the_reference_first(tmp_path):
+    write_table(tmp_path / "codes.txt", code_waveforms([(0, 15), (15, 0)], 10e-9, {}))
+    with pytest.raises(measure.MeasureError):
+        measure.every_code(str(tmp_path), FREQ, 1.8)

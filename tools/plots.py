@@ -5,10 +5,14 @@ Usage: python3 tools/plots.py [RUNS] [OUT]
 
 RUNS defaults to build/signoff/phase_rotator/spec and OUT to doc/plots. Writes code_phase.png (phase
 error of the fundamental of each code at each corner and frequency of the codes testbench),
-code_edges.png (zero-crossing error of each code, one panel a frequency) and wake_up.png (the output
-of the rotate testbench at the typical corner after pd is released). Mismatch samples are left out.
+code_edges.png (zero-crossing error of each code, one panel a frequency), quadrature.png (quadrature
+error of the frontend testbench against frequency at each corner), wake_up.png (the output of the
+rotate testbench at the typical corner after pd is released) and model_codes.png (every code on
+transistors beside the model, from the table that make codes-all writes to doc/records). Mismatch
+samples are left out.
 """
 
+import csv
 import glob
 import math
 import os
@@ -111,13 +115,59 @@ def wake_up(runs, out):
     figure.savefig(os.path.join(out, "wake_up.png"))
 
 
+def quadrature(runs, out):
+    points = {}
+    for folder in nominal_runs(runs, "frontend"):
+        corner, freq = point(folder)
+        figures = measure.frontend(folder, freq)
+        points.setdefault(corner, []).append((freq / 1e9, figures["quadrature_error_deg"]))
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for corner, values in sorted(points.items()):
+        values.sort()
+        axis.plot(*zip(*values), marker="o", markersize=3, linewidth=0.8, label=corner)
+    axis.axhline(3, color="k", linewidth=0.8, linestyle="--")
+    axis.axhline(-3, color="k", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("clock frequency (GHz)")
+    axis.set_ylabel("quadrature error (deg)")
+    axis.legend(fontsize=7, ncol=3)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "quadrature.png"))
+
+
+def model_codes(table, out):
+    with open(table) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        raise SystemExit(f"plots: {table} holds no codes")
+    angle = [math.degrees(math.atan2(int(row["q"]), int(row["i"]))) % 360 for row in rows]
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    for axis, keys, label in ((axes[0], ("fundamental_deg",), "fundamental error (deg)"),
+                              (axes[1], ("rising_deg", "falling_deg"), "edge error (deg)")):
+        for prefix, marker, name in (("", "o", "transistors"), ("model_", "x", "model")):
+            values = [max((float(row[prefix + key]) for key in keys), key=abs) for row in rows]
+            axis.plot(angle, values, linestyle="none", marker=marker, markersize=2, label=name)
+        axis.axhline(4, color="k", linewidth=0.8, linestyle="--")
+        axis.axhline(-4, color="k", linewidth=0.8, linestyle="--")
+        axis.set_ylabel(label, fontsize=8)
+        axis.grid(linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    axes[0].legend(fontsize=7)
+    axes[1].set_xlabel("code angle (deg)", fontsize=8)
+    axes[1].set_xlim(0, 360)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "model_codes.png"))
+
+
 def main(argv):
     runs = argv[1] if len(argv) > 1 else "build/signoff/phase_rotator/spec"
     out = argv[2] if len(argv) > 2 else "doc/plots"
     os.makedirs(out, exist_ok=True)
     code_phase(runs, out)
     code_edges(runs, out)
+    quadrature(runs, out)
     wake_up(runs, out)
+    model_codes(os.path.join(os.path.dirname(__file__), "..", "doc", "records", "codes_all_tt_1g0.csv"), out)
 
 
 if __name__ == "__main__":

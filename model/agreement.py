@@ -1,0 +1,72 @@
+"""The codes testbench and the model at one corner, code by code."""
+
+import os
+import re
+
+from benches import measure
+
+from . import blocks, equations, spice
+from .errors import ModelError
+from .rotator import REFERENCE, Rotator
+
+CODES_DECK = os.path.join(spice.ROOT, "benches", "codes.sp")
+WORD = re.compile(r"^tune_word\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def transistor_errors(folder, freq, vdd):
+    """Fundamental, rising and falling edge error of each measured code after (15, 0)."""
+    table = measure.read_table(os.path.join(folder, "codes.txt"))
+    fundamental = measure.code_phase_errors(measure.code_phasors(table, "vout", freq, vdd / 2))
+    time, signal = measure.column(table, "time"), measure.column(table, "vout")
+    edges = {weights: measure.edge_phases(time, signal, freq, stop, 4)
+             for stop, weights in measure.measured_windows(table, freq, vdd / 2, 4)}
+    if REFERENCE not in edges:
+        raise ModelError("the codes testbench did not measure code (15, 0)")
+    result = {}
+    for weights, value in fundamental.items():
+        angle = equations.code_angle_deg(weights) - equations.code_angle_deg(REFERENCE)
+        rising, falling = (equations.wrap_deg(phase - base - angle)
+                           for phase, base in zip(edges[weights], edges[REFERENCE]))
+        result[weights] = {"fundamental_deg": value, "rising_deg": rising, "falling_deg": falling}
+    return result
+
+
+def differences(model, transistors):
+    """Model less transistors for each code, as (worst fundamental, worst edge, code of the worst)."""
+    rows = []
+    for weights, measured in transistors.items():
+        predicted = model[equations.code_of(weights)]
+        rows.append((abs(predicted["fundamental_deg"] - measured["fundamental_deg"]),
+                     max(abs(predicted[key] - measured[key]) for key in ("rising_deg", "falling_deg")),
+                     weights))
+    if not rows:
+        raise ModelError("no code to compare")
+    fundamental = max(rows, key=lambda row: row[0])
+    edge = max(rows, key=lambda row: row[1])
+    return fundamental[0], edge[1], max(rows, key=lambda row: max(row[0], row[1]))[2]
+
+
+def agreement(run):
+    folder = run["folder"]
+    log = spice.run("codes", spice.compose(CODES_DECK, run["header"], run["netlist"]), folder)
+    match = WORD.findall(log)
+    if len(match) != 1:
+        raise ModelError("the codes testbench printed no single tune_word")
+    word = int(round(float(match[0])))
+    transistors = transistor_errors(folder, run["freq"], run["vdd"])
+    if len(transistors) < 16:
+        raise ModelError(f"the codes testbench measured {len(transistors)} codes, at least 16 expected")
+    parameters = blocks.characterize(folder, run["header"], run["netlist"], run["freq"], run["corner"], word)
+    blocks.save(parameters, os.path.join(folder, "blocks.json"))
+    model = Rotator(parameters).errors([equations.code_of(weights) for weights in transistors], word)
+    fundamental, edge, code = differences(model, transistors)
+    print(f"agreement: {len(transistors)} codes at word {word}, model against the codes testbench")
+    figures = {
+        "phase_difference_deg": max(fundamental, edge),
+        "fundamental_difference_deg": fundamental,
+        "edge_difference_deg": edge,
+        "worst_code": equations.code_of(code),
+        "word": word,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,295 @@
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import agreement, blocks, equations, noise, spice  # noqa: E402
+from model.errors import ModelError  # noqa: E402
+from model.rotator import Rotator  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def ideal_parameters(trees_i=(1, 2, 4, 8), trees_q=(1, 2, 4, 8)):
+    """A rotator with a sine on each axis in exact quadrature, binary trees and a flat filter."""
+    axis = np.zeros(blocks.HARMONICS, complex)
+    axis[0] = 0.1
+    flat = np.ones((16, blocks.HARMONICS), complex)
+    transfer_i, transfer_q = equations.rc_cr(np.full(16, 1.0))
+    curve = np.linspace(-1, 1, 201)
+    return {
+        "corner": "tt", "freq": 1e9, "word": 6, "model_word": 6,
+        "polyphase_i": blocks.pack(transfer_i), "polyphase_q": blocks.pack(transfer_q),
+        "amplifier_i": blocks.pack(transfer_i), "amplifier_q": blocks.pack(transfer_q),
+        "modulator_i": blocks.pack(axis), "modulator_q": blocks.pack(1j * axis),
+        "modulator_i_negative": blocks.pack(-axis), "modulator_q_negative": blocks.pack(-1j * axis),
+        "modulator_none": blocks.pack(np.zeros(blocks.HARMONICS)),
+        "amplifier_i_in_i": blocks.pack(1.0), "amplifier_i_in_q": blocks.pack(1.0),
+        "amplifier_q_in_i": blocks.pack(1j), "amplifier_q_in_q": blocks.pack(1j),
+        "polyphase_i_at_word": blocks.pack(0.02), "polyphase_q_at_word": blocks.pack(0.02j),
+        "amplifier_drive": [0.014, 0.02, 0.028], "amplifier_shift_rad": [0.0, 0.0, 0.0],
+        "tree_i": list(trees_i), "tree_q": list(trees_q),
+        "filter_gain": blocks.pack(flat), "buffer_gain": blocks.pack(flat),
+        "buffer_input": list(curve), "buffer_output": list(curve),
+        "output_i": blocks.pack(axis), "output_q": blocks.pack(1j * axis),
+    }
+
+
+# equations
+
+def test_rc_cr_at_its_corner_is_equal_and_in_quadrature():
+    low, high = equations.rc_cr(1.0)
+    assert abs(low) == pytest.approx(1 / math.sqrt(2))
+    assert abs(high / low) == pytest.approx(1.0)
+    assert math.degrees(np.angle(high / low)) == pytest.approx(90.0)
+
+
+def test_rc_cr_ratio_follows_omega_rc():
+    low, high = equations.rc_cr(2.0)
+    assert abs(high / low) == pytest.approx(2.0)
+
+
+def test_two_equal_orthogonal_weights_sum_at_45_degrees():
+    axis = np.zeros(3, complex)
+    axis[0] = 1.0
+    axes = {("i", 1): axis, ("q", 1): 1j * axis}
+    total = equations.modulator_sum((15, 15), axes, np.zeros(3), [1, 2, 4, 8], [1, 2, 4, 8])
+    assert math.degrees(np.angle(total[0])) == pytest.approx(45.0)
+    assert abs(total[0]) == pytest.approx(math.sqrt(2))
+
+
+def test_negative_weight_uses_its_own_axis_with_its_sign():
+    axis = np.array([1.0 + 0j])
+    axes = {("i", 1): axis, ("i", -1): axis * np.exp(0.1j)}
+    total = equations.modulator_sum((-15, 0), axes, np.zeros(1), [1, 2, 4, 8], [1, 2, 4, 8])
+    assert np.angle(total[0]) == pytest.approx(np.pi + 0.1 - 2 * np.pi)
+
+
+def test_off_units_carry_their_share_of_the_feedthrough():
+    axes = {("i", 1): np.zeros(1, complex)}
+    residue = np.array([0.3 + 0j])
+    total = equations.modulator_sum((15, 0), axes, residue, [1, 2, 4, 8], [1, 2, 4, 8])
+    assert total[0] == pytest.approx(0.15)
+
+
+def test_axis_weight_of_binary_trees():
+    assert equations.axis_weight(5, [1, 2, 4, 8]) == pytest.approx(5 / 15)
+    assert equations.axis_weight(8, [1, 2, 4, 7]) == pytest.approx(7 / 14)
+
+
+def test_code_bits():
+    assert equations.code_weights(0b0111100000) == (15, 0)
+    assert equations.code_weights(0b1000110011) == (-1, -3)
+    assert equations.code_weights(0b1010101010) == (-5, 10)
+    assert equations.code_weights(equations.code_of((-7, 9))) == (-7, 9)
+    assert len(equations.defined_codes()) == 1020
+
+
+@pytest.mark.parametrize("code", [-1, 1024, 3.0, "12"])
+def test_code_outside_ten_bits_fails(code):
+    with pytest.raises(ModelError):
+        equations.code_weights(code)
+
+
+def test_shift_moves_each_harmonic_by_its_order():
+    values = np.array([1.0, 0.0, 1.0], complex)
+    moved = equations.shifted(values, math.pi / 2)
+    assert np.angle(moved[0]) == pytest.approx(math.pi / 2)
+    assert np.angle(moved[2]) == pytest.approx(-math.pi / 2)
+
+
+def test_waveform_and_spectrum_are_inverse():
+    values = np.array([0.5 - 0.2j, 0.0, 0.1j, 0.03], complex)
+    assert equations.spectrum(equations.waveform(values), 4) == pytest.approx(values)
+
+
+@pytest.mark.parametrize("phase", [30.0, -120.0])
+def test_edges_of_a_cosine_sit_on_its_phase(phase):
+    values = np.zeros(3, complex)
+    values[0] = np.exp(1j * math.radians(phase))
+    rising, falling = equations.edge_phases_deg(equations.waveform(values))
+    assert rising == pytest.approx(phase, abs=1e-6)
+    assert falling == pytest.approx(phase, abs=1e-6)
+
+
+def test_a_third_harmonic_in_quadrature_delays_both_edges():
+    # cos(wt) - 0.1 sin(3wt) crosses upward at wt = -90 deg + d and downward at 90 deg + d,
+    # where sin(d) = 0.1 cos(3d)
+    values = np.array([1.0, 0.0, 0.1j])
+    lag = math.degrees(brentq(lambda d: math.sin(d) - 0.1 * math.cos(3 * d), 0.0, 0.5))
+    rising, falling = equations.edge_phases_deg(equations.waveform(values))
+    assert rising == pytest.approx(-lag, abs=0.01)
+    assert falling == pytest.approx(-lag, abs=0.01)
+
+
+def test_a_signal_without_crossings_has_no_edges():
+    assert equations.edge_phases_deg(np.full(64, 0.2)) == (None, None)
+
+
+def test_compress_is_unit_gain_at_zero():
+    curve = np.linspace(-1, 1, 401)
+    samples = np.array([-0.5, 0.0, 0.01, 0.5])
+    result = equations.compress(samples, curve, 2 * np.tanh(curve))
+    assert result[2] == pytest.approx(0.01, rel=1e-3)
+    assert result[3] == pytest.approx(2 * np.tanh(0.5) / 2, rel=1e-3)
+    with pytest.raises(ModelError):
+        equations.compress(np.array([1.5]), curve, curve)
+
+
+# the whole rotator
+
+def test_ideal_rotator_has_no_error():
+    table = Rotator(ideal_parameters()).errors(equations.defined_codes(), 6)
+    assert len(table) == 1020
+    for key in ("fundamental_deg", "rising_deg", "falling_deg"):
+        assert max(abs(row[key]) for row in table.values()) < 1e-6
+
+
+def test_slipped_tree_turns_code_8_8_by_its_weight():
+    parameters = ideal_parameters(trees_i=(1, 2, 4, 7))
+    code = equations.code_of((8, 8))
+    error = Rotator(parameters).errors([code], 6)[code]["fundamental_deg"]
+    assert error == pytest.approx(math.degrees(math.atan2(8 / 15, 7 / 14)) - 45.0, abs=1e-6)
+
+
+def test_word_outside_range_fails():
+    with pytest.raises(ModelError):
+        Rotator(ideal_parameters()).errors([1], 16)
+
+
+# block-run files and the command line
+
+def run_model(*arguments):
+    return subprocess.run([sys.executable, "-m", "model", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.fixture
+def blocks_file(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(ideal_parameters()))
+    return str(path)
+
+
+def test_command_line_prints_codes(blocks_file):
+    result = run_model("errors", blocks_file, "--corner", "tt", "--code", "0x1ef")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.split("\n")
+    assert lines[1].split()[:3] == ["495", "15", "15"]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corner", "nokit"], "unknown corner"),
+    (["--corner", "tt", "--word", "16"], "outside 0 to 15"),
+    (["--corner", "tt", "--code", "1024"], "10-bit"),
+    (["--corner", "tt", "--code", "0"], "no angle"),
+])
+def test_command_line_refuses(blocks_file, arguments, message):
+    result = run_model("errors", blocks_file, *arguments)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_command_line_refuses_a_missing_file(tmp_path):
+    result = run_model("errors", str(tmp_path / "none.json"), "--corner", "tt")
+    assert result.returncode != 0 and "no such block-run file" in result.stderr
+
+
+def test_command_line_refuses_a_garbled_file():
+    result = run_model("errors", os.path.join(CASES, "garbled_blocks.json"), "--corner", "tt")
+    assert result.returncode != 0 and "not a block-run file" in result.stderr
+
+
+def test_block_file_with_a_short_table_fails(tmp_path):
+    parameters = ideal_parameters()
+    parameters["tree_i"] = [1, 2, 4]
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(ModelError, match="tree_i"):
+        blocks.load(str(path))
+
+
+def test_bench_outside_signoff_fails():
+    result = subprocess.run([sys.executable, "-m", "model", "bench"], cwd=ROOT, capture_output=True, text=True,
+                            env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")})
+    assert result.returncode != 0 and "not set" in result.stderr
+
+
+# deck composition and logs
+
+def test_compose_leaves_out_the_netlist_cells(tmp_path):
+    (tmp_path / "part.inc").write_text(".subckt keep a b\nr1 a b 1\n.ends keep\n.subckt drop a\nr1 a 0 1\n.ends drop\n")
+    (tmp_path / "deck.sp").write_text("title\n.include part.inc\n.options klu\nx1 n 0 keep\n.end\n")
+    (tmp_path / "cells.spice").write_text(".subckt drop a\n.ends drop\n")
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    text = spice.compose(str(tmp_path / "deck.sp"), str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"),
+                         ("klu",))
+    assert ".subckt keep" in text and ".subckt drop" not in text and "klu" not in text
+    assert text.splitlines()[0] == "title" and text.splitlines()[1] == ".param vdd=1.8"
+
+
+def test_compose_refuses_a_deck_that_includes_itself(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include deck.sp\n")
+    (tmp_path / "cells.spice").write_text(".subckt x a\n.ends x\n")
+    (tmp_path / "header.spice").write_text("\n")
+    with pytest.raises(ModelError, match="includes itself"):
+        spice.compose(str(tmp_path / "deck.sp"), str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+
+
+def test_rows_reads_and_refuses():
+    log = "word 0 1.5 -2\nnoise\nword 1 2.5 3e-3\n"
+    assert spice.rows(log, "word", 3) == [[0, 1.5, -2], [1, 2.5, 3e-3]]
+    with pytest.raises(ModelError):
+        spice.rows(log, "word", 2)
+    with pytest.raises(ModelError):
+        spice.rows("word 0 x 1\n", "word", 3)
+    with pytest.raises(ModelError):
+        spice.rows(log, "level", 1)
+
+
+def test_unfilled_value_in_a_deck_fails(tmp_path):
+    with pytest.raises(ModelError, match="@WORD@"):
+        spice.run("deck", "title\nlet set_word = @WORD@\n.end\n", str(tmp_path))
+
+
+# agreement and jitter arithmetic
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_differences_pick_the_worst_in_either_order(order):
+    transistors = {(15, 0): {"fundamental_deg": 0.0, "rising_deg": 0.0, "falling_deg": 0.0},
+                   (0, 15): {"fundamental_deg": 0.5, "rising_deg": 0.2, "falling_deg": -0.3},
+                   (1, 1): {"fundamental_deg": -0.4, "rising_deg": 1.0, "falling_deg": 1.2}}
+    model = {equations.code_of((15, 0)): {"fundamental_deg": 0.0, "rising_deg": 0.0, "falling_deg": 0.0},
+             equations.code_of((0, 15)): {"fundamental_deg": -0.5, "rising_deg": 0.2, "falling_deg": -0.3},
+             equations.code_of((1, 1)): {"fundamental_deg": 0.1, "rising_deg": 1.0, "falling_deg": 3.0}}
+    items = list(transistors.items())[::order]
+    fundamental, edge, code = agreement.differences(model, dict(items))
+    assert fundamental == pytest.approx(1.0)
+    assert edge == pytest.approx(1.8)
+    assert code == (1, 1)
+
+
+def test_resistor_noise_ratio_of_an_ideal_resistor():
+    kelvin = 300.15
+    ohm = 20e3
+    density = math.sqrt(4 * noise.BOLTZMANN * kelvin * ohm) * noise.PROBE_LOAD / (ohm + noise.PROBE_LOAD)
+    assert noise.resistor_ratio(ohm, density, 27.0) == pytest.approx(1.0)
+    assert noise.resistor_ratio(ohm, density / 2, 27.0) == pytest.approx(0.5)
+
+
+def test_crossing_slope_of_a_sine():
+    values = np.zeros(5, complex)
+    values[0] = 0.3
+    assert noise.crossing_slope(values, 1e9) == pytest.approx(2 * math.pi * 1e9 * 0.3, rel=1e-3)
+
+
+def test_rms_of_white_noise():
+    frequency = np.linspace(0, 1e9, 101)
+    assert noise.rms(frequency, np.full(101, 1e-8)) == pytest.approx(1e-8 * math.sqrt(1e9))

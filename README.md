@@ -63,8 +63,10 @@ the corners and samples of each row, from `signoff run signoff/phase_rotator.tom
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner, printing its figures |
+| `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner and 1.0 GHz, printing its figures (about 4 minutes) |
 | `make test` | builds everything, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` |
+| `make -j 8 codes-all` | runs every one of the 1020 codes on transistors at tt and 1.0 GHz in 16 chunks, runs the model at the same corner, and writes both to doc/records/codes_all_tt_1g0.csv (about 2.5 CPU hours) |
+| `python3 -m model errors BLOCKS --corner NAME [--word W] [--code C]` | phase and amplitude error of every code, or of the codes given, from the block runs that the model bench saved in its run folder (blocks.json) |
 
 On a fresh machine both commands first make a Python virtual environment in `build/venv` (with access
 to the system's packages) and install `requirements.txt` into it, because Debian's own `python3`
@@ -99,17 +101,19 @@ in place of `pd`, `ctl_clk` and `ready`. Testbenches join it to the sequencer's 
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the levels above (front_end, phase_rotator) |
 | layout/ | the klayout.db script of the drawn front end, which `make layout` runs into build/layout |
-| rtl/ | the wake-up sequencer and its Yosys script |
-| benches/ | ngspice testbenches, the lane latch, the tuning-word search and the measurement script |
+| rtl/ | the wake-up sequencer, its Yosys script and its two Icarus testbenches |
+| benches/ | ngspice testbenches, the lane latch, the tuning-word search, the measurement script and the sequencer's testbench script |
+| model/ | the Python model of the rotator, its block decks and its two command benches (model, agreement) |
+| records/ | the configuration of `make codes-all`, whose decks tools/codes_all.py writes |
 | signoff/ | the sign-off configuration of the macro, the configurations of the drawn blocks, the locked limits and the pending list |
-| tools/ | the netlist writer for the sequencer, and the writers of the results table and the datasheet plots |
+| tools/ | the netlist writer for the sequencer, the writer of the codes-all decks and table, and the writers of the results table and the datasheet plots |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | datasheet, design notes and the design review; doc/plots is written by tools/plots.py and `make layout` |
+| doc/ | datasheet, design notes and the design review; doc/plots is written by tools/plots.py and `make layout`, doc/records by `make codes-all` |
 
 ## Tools
 
-The flow needs ngspice 45, Yosys with `read_slang`, Magic, Netgen and KLayout, the SKY130 PDK under
-`$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), Python 3 with its `venv` module, GNU make,
-and `signoff`, the project's sign-off command, which judges the testbench figures against the locked
-limits. The Python packages (numpy, scipy, matplotlib, pytest and klayout) come from
+The flow needs ngspice 45, Yosys with `read_slang`, Magic, Netgen, KLayout, Icarus Verilog 13,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A with
+sky130_fd_pr and sky130_fd_sc_hd), Python 3 with its `venv` module, GNU make, and `signoff`, the
+project's sign-off command, which judges the testbench figures against the locked limits. The Python packages (numpy, scipy, matplotlib, pytest and klayout) come from
 `requirements.txt` into `build/venv`.
