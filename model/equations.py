@@ -9,14 +9,6 @@ from .errors import ModelError
 POINTS = 1024
 
 
-# polyphase filter
-
-def rc_cr(omega_rc):
-    """I (RC low-pass) and Q (CR high-pass) transfer of one RC-CR section."""
-    x = 1j * np.asarray(omega_rc, dtype=float)
-    return 1.0 / (1.0 + x), x / (1.0 + x)
-
-
 # codes
 
 def code_weights(code):

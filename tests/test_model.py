@@ -23,7 +23,8 @@ def ideal_parameters(trees_i=(1, 2, 4, 8), trees_q=(1, 2, 4, 8)):
     axis = np.zeros(blocks.HARMONICS, complex)
     axis[0] = 0.1
     flat = np.ones((16, blocks.HARMONICS), complex)
-    transfer_i, transfer_q = equations.rc_cr(np.full(16, 1.0))
+    # an RC-CR section at omega RC = 1 on every word
+    transfer_i, transfer_q = np.full(16, 0.5 - 0.5j), np.full(16, 0.5 + 0.5j)
     curve = np.linspace(-1, 1, 201)
     return {
         "corner": "tt", "freq": 1e9, "word": 6, "model_word": 6,
@@ -44,18 +45,6 @@ def ideal_parameters(trees_i=(1, 2, 4, 8), trees_q=(1, 2, 4, 8)):
 
 
 # equations
-
-def test_rc_cr_at_its_corner_is_equal_and_in_quadrature():
-    low, high = equations.rc_cr(1.0)
-    assert abs(low) == pytest.approx(1 / math.sqrt(2))
-    assert abs(high / low) == pytest.approx(1.0)
-    assert math.degrees(np.angle(high / low)) == pytest.approx(90.0)
-
-
-def test_rc_cr_ratio_follows_omega_rc():
-    low, high = equations.rc_cr(2.0)
-    assert abs(high / low) == pytest.approx(2.0)
-
 
 def test_two_equal_orthogonal_weights_sum_at_45_degrees():
     axis = np.zeros(3, complex)
@@ -293,3 +282,19 @@ def test_crossing_slope_of_a_sine():
 def test_rms_of_white_noise():
     frequency = np.linspace(0, 1e9, 101)
     assert noise.rms(frequency, np.full(101, 1e-8)) == pytest.approx(1e-8 * math.sqrt(1e9))
+
+
+def test_axis_shift_follows_the_rc_cr_section_and_am_pm():
+    # word 6 at omega RC = 1, word 9 at omega RC = 2: both axes lag by atan(2) - atan(1), and
+    # I falls to sqrt(2/5) of its level, which the AM-PM table turns into a further lag
+    parameters = ideal_parameters()
+    omega = np.where(np.arange(16) == 9, 2.0, 1.0)
+    parameters["polyphase_i"] = blocks.pack(1 / (1 + 1j * omega))
+    parameters["polyphase_q"] = blocks.pack(1j * omega / (1 + 1j * omega))
+    parameters["amplifier_shift_rad"] = [-0.1, 0.0, 0.0]
+    shift_i, shift_q = Rotator(parameters).axis_shift(9)
+    lag = math.atan(2) - math.atan(1)
+    level = 0.02 * math.sqrt(2 / 5)
+    am_pm = np.interp(math.log(level), np.log([0.014, 0.02]), [-0.1, 0.0])
+    assert shift_i == pytest.approx(-lag + am_pm)
+    assert shift_q == pytest.approx(-lag)
