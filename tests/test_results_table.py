@@ -53,3 +53,11 @@ def test_drawn_cells_mark_transistor_rows_as_partly_extracted():
     assert power.endswith("| extracted front end, schematic rest |")
     assert results_table.origin_of("code_phase_model", NOTES, ["polyphase_filter"]) == "model"
     assert results_table.origin_of("swing", [], ["polyphase_filter"]) == "extracted"
+    assert results_table.origin_of("sequencer_hold", NOTES, [], "sequencer_flow.hold_slack_ns") == "routed sequencer"
+    assert results_table.origin_of("sequencer_checks", NOTES, [], "sequencer.failures") == "RTL in Icarus"
+
+
+def test_rst_keeps_every_cell():
+    markdown = "preface\n\n| Row | Limit |\n|---|---|\n| swing | min 300 |\n| model | |"
+    assert results_table.rst(markdown).splitlines()[3:] == [
+        "   * - Row", "     - Limit", "   * - swing", "     - min 300", "   * - model", "     -"]

@@ -2,8 +2,10 @@
 """Write the results table of README.md from a sign-off report.
 
 Usage: python3 tools/results_table.py [REPORT] [README]
+       python3 tools/results_table.py --rst [REPORT]
 
-The table goes between the two marker comments of the README's Results section. Each row of the
+The table goes between the two marker comments of the README's Results section; with --rst the same
+rows are printed as an RST list-table for the datasheet. Each row of the
 specification gets its worst value, where it was found, whether it is met, and whether it comes from
 the schematic, the extracted layout or the model.
 """
@@ -51,9 +53,13 @@ def drawn_cells(path):
         return [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
 
 
-def origin_of(row_name, notes, drawn=()):
+def origin_of(row_name, notes, drawn=(), figure=""):
     if row_name.endswith("_model") or row_name == "jitter_estimate":
         return "model"
+    if figure.startswith("sequencer."):
+        return "RTL in Icarus"
+    if figure.startswith("sequencer_flow."):
+        return "routed sequencer"
     if not any("with no layout extracted" in note for note in notes):
         return "extracted"
     return "extracted front end, schematic rest" if drawn else "schematic"
@@ -90,7 +96,7 @@ def table(report, rows, pending, name="phase_rotator", drawn=()):
             worst = f"{float(match['value']):.4g} {match['unit']}".strip()
             where = readable(match["where"].strip())
             status = "met" if passed else "missed"
-            origin = origin_of(row_name, notes, drawn)
+            origin = origin_of(row_name, notes, drawn, row.get("figure", ""))
         else:
             worst, where, status, origin = "", "", "not built" if "no [[bench]]" in text else "not measured", ""
         if row.get("stretch"):
@@ -101,7 +107,25 @@ def table(report, rows, pending, name="phase_rotator", drawn=()):
     return "\n".join(lines)
 
 
+def rst(markdown):
+    """The markdown table of table() as an RST list-table, without its two lines of preface."""
+    rows = [line for line in markdown.splitlines() if line.startswith("|") and not line.startswith("|---")]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--rst":
+        report_path = argv[2] if len(argv) > 2 else "build/signoff/phase_rotator/report.json"
+        with open(report_path) as handle:
+            report = json.load(handle)
+        rows = load_rows(["signoff/phase_rotator.limits.toml", "signoff/phase_rotator.toml"])
+        print(rst(table(report, rows, pending_keys("signoff/pending"), drawn=drawn_cells("signoff/phase_rotator.toml"))))
+        return
     report_path = argv[1] if len(argv) > 1 else "build/signoff/phase_rotator/report.json"
     readme_path = argv[2] if len(argv) > 2 else "README.md"
     with open(report_path) as handle:
