@@ -5,7 +5,45 @@ The macro rotates a 0.7 to 1.4 GHz differential clock through 360 degrees under 
 code on SKY130 at 1.62 to 1.98 V and 0 to 100 C. The harmonic filter, the polyphase filter with
 their eight tuning banks, both limiting amplifiers and their shared bias are drawn, and every
 figure below is simulated with those blocks extracted (capacitance only) and the rest as schematics
-with estimated wire loads, from ``signoff run signoff/phase_rotator.toml`` (the clean-clone run of ``.ci/run`` on commit 17a865d) unless another run is named.
+with estimated wire loads, from ``signoff run signoff/phase_rotator.toml`` in the clean-clone run of
+``.ci/run`` on commit e95c087 (SIGNOFF PASS), unless another run is named.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - clk_p, clk_n
+     - in
+     - CML clock, 0.7 to 1.4 GHz, 200 to 800 mVppd, AC-coupled inside
+   * - tune[3:0]
+     - in
+     - tuning word, static, 1.8 V logic
+   * - code[9:0]
+     - in
+     - {I sign, I magnitude[3:0], Q sign, Q magnitude[3:0]}, static between steps, sign 1 is negative
+   * - iref
+     - in
+     - 50 uA from the chip's PMOS reference mirror on vdd, opened while ``en_bias`` is low
+   * - pd
+     - in
+     - power-down, active high, asynchronous
+   * - ctl_clk
+     - in
+     - 100 MHz control clock, running in power-down too
+   * - out_p, out_n
+     - out
+     - CML clock into the lane's sampling latch (8 um input pair, 0.5 mA tail)
+   * - ready
+     - out
+     - high once the output has settled after the release of ``pd``
 
 Operation
 ---------
@@ -27,17 +65,79 @@ buffer drives the lane latch, which samples on the zero crossings of ``out_p - o
 
 Tuning word
    The word is static and is chosen at each corner and frequency by an AC sweep of ``|Q/I|`` at the
-   amplifier outputs on nominal devices. The 16 words cover 0.7 GHz at ff_cold (word 0) to 1.4 GHz at
-   ss_hot (word 15). The same word sets the harmonic filter and the summing filter.
+   amplifier outputs on nominal devices, with the modulator at code (15, 0). The same word sets the
+   harmonic filter and the summing filter. The table gives the word that the codes testbench chose
+   in the sign-off run. The lane must set it from its own measurement of process and frequency,
+   for example by the same ratio taken from a replica, since the macro has no detector of its own.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0.7 GHz
+        - 1.0 GHz
+        - 1.4 GHz
+      * - ff_cold
+        - 0
+        - 3
+        - 6
+      * - ff_rc_low_hot
+        - 1
+        - 3
+        - 7
+      * - ss_cold
+        - 4
+        - 9
+        - 14
+      * - ss_hot
+        - 5
+        - 9
+        - 15
+      * - tt
+        - 2
+        - 6
+        - 10
 
 Code
    ``code[9:5]`` is the I axis and ``code[4:0]`` the Q axis, each a sign (1 is negative) and a
    magnitude of four bits. The output phase is the angle of (I, Q) measured from code (+15, +0), with
-   Q leading I. After a 30 degree step between two codes of the ring (radius 13 to 15.3) the
-   output's edges settle to within 1 degree of their final phase in at most 10.0 ns. Any code step
-   settles in at most 13.0 ns (codes testbench, every corner and frequency of the sign-off run), and
-   a step into one of the smallest codes, (1, 0), (0, 1), (1, 1) and (-1, -1), can leave one to four
-   clock periods without a zero crossing while the coupling settles.
+   Q leading I. Codes (+0, +0), (-0, +0), (+0, -0) and (-0, -0) have no angle, and the other 1020
+   codes each have one.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code (binary)
+        - (I, Q)
+        - Angle (deg)
+      * - 0 1111 0 0000
+        - (+15, +0)
+        - 0
+      * - 0 1111 0 1111
+        - (+15, +15)
+        - 45
+      * - 0 0000 0 1111
+        - (+0, +15)
+        - 90
+      * - 1 1000 0 1101
+        - (-8, +13)
+        - 121.6
+      * - 1 1111 0 0000
+        - (-15, +0)
+        - 180
+      * - 0 1101 1 1000
+        - (+13, -8)
+        - 328.4
+      * - 0 0001 0 0000
+        - (+1, +0)
+        - 0, at a fifteenth of full amplitude
+
+   Codes of equal angle and different radius, such as (+1, +0) and (+15, +0), have the same nominal
+   phase at different amplitudes. After a 30 degree step between two codes of the ring (radius 13
+   to 15.3) the output's edges settle to within 1 degree of their final phase in at most 7.1 ns. Any
+   code step settles in at most 13.0 ns (codes testbench, every corner and frequency of the sign-off
+   run), and a step into one of the smallest codes, (1, 0), (0, 1), (1, 1) and (-1, -1), can leave
+   one to four clock periods without a zero crossing while the coupling settles.
 
 Wake-up
    ``pd`` resets the sequencer at once and gates ``ctl_clk`` off. After its release three
@@ -55,7 +155,7 @@ Wake-up
       * - en_back
         - en_front + 2 cycles
       * - ready
-        - en_back + 9 cycles (about 160 ns in the rotate testbench)
+        - en_back + 9 cycles (160.1 to 160.6 ns in the rotate testbench)
 
    The enable times were simulated on the sequencer's gate netlist at tt with the release placed
    before and after a control edge. The output's fundamental is within 5 degrees and 1 dB of its
@@ -65,51 +165,188 @@ Wake-up
 Performance
 -----------
 
+Every row of the specification, with its worst figure over the corners, frequencies and mismatch
+samples of the sign-off run, where that figure was found, and whether it comes from the model, the
+schematic, the extracted front end with the rest as schematic, the sequencer's RTL or its routed
+layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst result
+     - Where
+     - Status
+     - From
+   * - quadrature
+     - min -4.0 max 4.0 deg
+     - -2.702 deg
+     - ff_cold 1 GHz, 3sigma of 20 samples
+     - met
+     - extracted front end, schematic rest
+   * - amplitude
+     - min -0.5 max 0.5 dB
+     - -0.2867 dB
+     - ff_cold 1 GHz, 3sigma of 20 samples
+     - met
+     - extracted front end, schematic rest
+   * - quadrature_band
+     - min -3.0 max 3.0 deg
+     - 1.853 deg
+     - ss_hot 1.4 GHz
+     - met (stretch)
+     - extracted front end, schematic rest
+   * - code_phase
+     - max 4.0 deg
+     - 2.93 deg
+     - ss_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - code_phase_model
+     - max 4.0 deg
+     - 2.888 deg
+     - ss_hot 1.4 GHz
+     - met
+     - model
+   * - model_agreement
+     - max 2.0 deg
+     - 1.078 deg
+     - ff_rc_low_hot 1 GHz
+     - met
+     - model against extracted front end, schematic rest
+   * - jitter_estimate
+     - none
+     - 3155 fs
+     - tt 1 GHz
+     - measured, no limit (stretch)
+     - model
+   * - swing
+     - min 300 mVppd
+     - 533.8 mVppd
+     - ss_cold 1.4 GHz 100 C
+     - met
+     - extracted front end, schematic rest
+   * - active_power
+     - max 30 mW
+     - 28.18 mW
+     - tt 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - standby_current
+     - max 2 uA
+     - 0.00502 uA
+     - tt
+     - met
+     - extracted front end, schematic rest
+   * - wake_up
+     - max 150 ns
+     - 88.75 ns
+     - ss_hot 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - function_typical
+     - max 4.0 deg
+     - 0.375 deg
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - function
+     - max 4.0 deg
+     - 1.035 deg
+     - ff_cold 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - sequencer_checks
+     - max 0
+     - 0
+     - tt
+     - met
+     - RTL in Icarus
+   * - sequencer_reset
+     - max 0
+     - 0
+     - tt
+     - met
+     - RTL in Icarus
+   * - sequencer_routing
+     - max 0
+     - 0
+     - tt
+     - met
+     - routed sequencer
+   * - sequencer_setup
+     - min 0 ns
+     - 2.029 ns
+     - tt
+     - met
+     - routed sequencer
+   * - sequencer_hold
+     - min 0 ns
+     - 0.1406 ns
+     - tt
+     - met
+     - routed sequencer
+   * - ready_after_settled
+     - max 0 ns
+     - -71.76 ns
+     - ss_hot 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - residue_cut
+     - max 0.333
+     - 0.09215
+     - ff_rc_low_hot 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - residue_cut_crossed
+     - max 0.333
+     - 0.3259
+     - ff_rc_low_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - standby_current_crossed
+     - max 2 uA
+     - 0.1193 uA
+     - ff_rc_low_hot
+     - met
+     - extracted front end, schematic rest
+   * - code_edge_phase
+     - max 4.0 deg
+     - 3.656 deg
+     - ss_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - code_edge_phase_mismatch
+     - max 4.0 deg
+     - 2.854 deg
+     - tt 1 GHz sample 7
+     - met
+     - extracted front end, schematic rest
+   * - code_edge_phase_small_mismatch
+     - max 4.0 deg
+     - 180 deg
+     - tt 1 GHz sample 5
+     - missed (stretch)
+     - extracted front end, schematic rest
+
+Other figures of the same run:
+
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Limit
-     - Worst over corners and samples, and where
-   * - Quadrature error at 1.0 GHz, mean and 3 sigma of 20 samples
-     - 4 deg
-     - -2.70 deg at ff_cold
-   * - I/Q amplitude mismatch at 1.0 GHz, mean and 3 sigma of 20 samples
-     - 0.5 dB
-     - -0.29 dB at ss_cold
-   * - Phase error of the fundamental, 18 codes
-     - 4 deg
-     - 2.95 deg at ss_hot, 1.4 GHz
-   * - Zero-crossing error, 18 codes, rising and falling edges
-     - 4 deg
-     - 3.68 deg at ss_hot, 1.4 GHz (1.47 to 3.68 over the 15 corner and frequency points)
-   * - Zero-crossing error of the ring codes (radius 13 to 15.3), every one of 10 samples, tt, 1.0 GHz
-     - 4 deg
-     - 2.59 deg (1.69 to 2.59 over the samples)
-   * - Zero-crossing error of codes (1, 0), (0, 1), (1, 1), (-1, -1), 10 samples, tt, 1.0 GHz
-     - 4 deg (stretch)
-     - 3.7 deg to no crossing at all (180 deg), 9 of 10 samples over 4 deg, not met
-   * - Settling of a code step to within 1 degree of its final edge phase
-     - none
-     - 7.6 to 13.0 ns, worst at ss_hot, 1.0 GHz
-   * - Settling of a step between ring codes to within 1 degree
-     - none
-     - 4.9 to 10.0 ns, worst at ss_hot, 1.4 GHz
-   * - Output swing at code (+15, +0), 1.4 GHz, into the lane latch, ss, 1.62 V, 0 and 100 C
-     - 300 mVppd
-     - 530 mVppd at 100 C (697 at 0 C)
-   * - Active power at 1.4 GHz
-     - 30 mW
-     - 28.2 mW at tt
-   * - Power-down supply current, clocks running
-     - 2 uA
-     - 0.0050 uA at tt
-   * - Wake-up to 5 degrees and 1 dB, edges within 5 degrees
-     - 150 ns
-     - 88.75 ns at ss_hot
-   * - Phase error of eight codes after wake-up by the sequencer
-     - 4 deg
-     - 1.33 deg at ff_cold
+     - Range over the corners and frequencies, worst first
+   * - Settling of any code step to within 1 deg of the final edge phase
+     - 12.99 ns at ss_hot, 1.0 GHz, down to 7.96 ns at ff_cold, 1.4 GHz
+   * - Settling of a 30 deg step between ring codes to within 1 deg
+     - 7.12 ns at ss_cold, 0.7 GHz, down to 5.11 ns at ff_cold, 1.4 GHz
+   * - Compression from code (1, 1) to (15, 15), modulator to output
+     - 9.3% at ss_cold, 1.0 GHz, down to none at ff_rc_low_hot
+   * - Worst zero-crossing error of the 12 ring codes
+     - 2.72 deg at ss_hot, 1.4 GHz, down to 1.17 deg at ff_rc_low_hot, 0.7 GHz
+   * - ready after the release of pd
+     - 160.1 to 160.6 ns
 
 .. image:: plots/code_edges.png
 
@@ -125,16 +362,152 @@ Phase error of the fundamental of the same codes.
 Output of the rotate testbench at tt and 1.0 GHz: release of ``pd``, settling of code (+15, +0),
 ``ready``, and seven more codes at 45 degree steps.
 
-The three plots are written by tools/plots.py from the run folders of the sign-off run.
+.. image:: plots/quadrature.png
+
+Quadrature error at the amplifier outputs against frequency, nominal devices, every corner
+(frontend testbench).
+
+The plots are written by tools/plots.py from the run folders of the sign-off run.
+
+Model
+-----
+
+``model/`` predicts the output of every code at any tuning word from block runs at one corner and
+frequency, and the model bench makes those runs itself through ngspice at the corner that it is
+given. Its equations follow the signal:
+
+* The polyphase outputs at each word are the receiver output times the I and Q transfer of an AC
+  sweep of the front end at every word. A change of word moves each axis by the phase of its
+  transfer, and by the amplifiers' AM-PM at the new input level, from a run of one amplifier at
+  three input levels.
+* The modulator output is the signed sum of the two axes, each its full-scale waveform times the
+  share of its on trees in the sum of all four tree weights. The full-scale waveforms of both signs,
+  and the feedthrough with every tree off, come from a short transient of the whole macro. The tree
+  weights come from operating points with one tree on at a time. An axis leads in proportion to
+  its off units, as its amplifier drives less gate.
+* Each harmonic of the sum passes the summing filter's transfer at its word and harmonic (AC), the
+  buffer's static transfer, normalized to its small-signal gain, and the buffer's own transfer.
+* The phase error of the fundamental, and of the rising and falling zero crossings, of every code
+  is taken after code (+15, +0).
+
+``python3 -m model errors BLOCKS --corner NAME [--word W] [--code C]`` prints the phase and
+amplitude error of each code from the block runs that a model bench left in its run folder
+(blocks.json), at the word given or at the run's own. It refuses an unknown corner, a word outside 0
+to 15, a code outside 10 bits or without an angle, and a missing or garbled block-run file.
+
+The model bench runs at every corner and frequency of the sign-off run. The table gives the worst
+error over the 1020 codes, edges and then fundamental, in degrees, at the word that the model
+chose by the testbenches' rule. The limit is 4 deg, and the worst is 2.89 deg at ss_hot,
+1.4 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.7 GHz
+     - 1.0 GHz
+     - 1.4 GHz
+   * - tt
+     - 2.21 / 1.01 (word 2)
+     - 2.03 / 0.65 (word 6)
+     - 2.19 / 1.56 (word 10)
+   * - ss_cold
+     - 2.05 / 0.60 (word 4)
+     - 2.12 / 0.99 (word 9)
+     - 2.57 / 1.93 (word 14)
+   * - ss_hot
+     - 1.93 / 0.55 (word 5)
+     - 2.38 / 1.43 (word 9)
+     - 2.89 / 2.20 (word 15)
+   * - ff_cold
+     - 2.12 / 1.41 (word 0)
+     - 2.05 / 1.07 (word 3)
+     - 1.97 / 0.71 (word 6)
+   * - ff_rc_low_hot
+     - 1.63 / 1.21 (word 1)
+     - 1.55 / 0.53 (word 3)
+     - 1.29 / 0.94 (word 7)
+
+The agreement bench runs the codes testbench and the model at the same corner, word and frequency,
+and takes the largest difference over the 18 codes, fundamental and both edges. The difference is
+0.56 deg at tt, 0.72 deg at ss_cold, 0.89 deg at ss_hot, 0.46 deg at ff_cold and 1.08 deg at
+ff_rc_low_hot (limit 2 deg). At every corner it is largest at code (+1, +0), whose single tree unit
+loads its amplifier less than the model's linear share of the load gives.
+
+Jitter estimate
+   ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
+   jitter figure is an estimate from ``.noise`` at two operating points, integrated from 1 MHz to
+   twice the clock frequency. The front end's noise is taken at the amplifier inputs with the clock
+   balanced, where the signal is still a sine, over that sine's slope. The back end's noise
+   (modulator, summing filter and buffer) is taken at the output with every tree switched, over the
+   output's slope at the crossing of code (+15, +0). The two add as root sum of squares. The
+   amplifiers' own noise is not in the estimate. Each run checks that a poly resistor makes its
+   thermal noise. At 1.0 GHz the estimate is 3.16 ps rms at tt (2.56 ps from the front end and
+   1.84 ps from the back end), 2.79 ps at ss_cold, 3.99 ps at ss_hot, 3.38 ps at ff_cold and
+   6.36 ps at ff_rc_low_hot, where the front end gives 4.23 ps and the back end 4.75 ps. The back
+   end's output noise is 2.2 to 4.0 mV rms over the corners.
+
+Every code on transistors
+   ``make codes-all`` runs the 1020 codes on transistors at tt and 1.0 GHz, in 16 chunks ordered by
+   radius and then angle, with 10 ns and four cycles for each code, and runs the model at the same
+   corner. The table it writes (doc/records/codes_all_tt_1g0.csv) holds both. On the netlists of
+   commit e95c087, at word 6, no code misses 4 deg on transistors. The worst fundamental error is
+   1.20 deg at (+1, +0), and the worst edge 2.33 deg at (+2, +1). The 243 ring codes (radius 13
+   to 15.3) keep within 0.39 deg in the fundamental and 1.62 deg at their edges. The model differs
+   from the transistors by at most 0.66 deg over every code, fundamental and both edges (at
+   (+1, +0)), with half the codes within 0.22 deg and 95% within 0.44 deg. The reference code
+   (+15, +0), run again at the end of each chunk, came back within 0.006 deg in the fundamental and
+   0.17 deg at its edges, which bounds what the 10 ns segments leave unsettled.
+
+.. image:: plots/model_codes.png
+
+Every code at tt and 1.0 GHz against its angle, on transistors (``make codes-all``) and from the
+model, fundamental above and the worse of the two edges below.
+
+Wake-up sequencer
+-----------------
+
+The sequencer is checked in Icarus Verilog against a reference model that counts gated clock edges
+after the release of ``pd``. A release while ``ctl_clk`` is high counts as the first edge, as in the
+kit's zero-delay model of the clock gate. The testbench releases ``pd`` at ten phases of ``ctl_clk``,
+pulses ``pd`` for less than a period during the sequence and after ``ready``, and stops ``ctl_clk``
+low and high in the middle of the sequence. It compares every output at every edge of ``ctl_clk``
+and ``pd`` and found no mismatch. A second testbench starts from unknown flops and found no unknown
+output after ``pd``, with the clock running or stopped.
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd cells, on a
+45 by 45 um die with 518 um2 of cells. Timed one corner at a time with a 5% derate at 100 MHz, it
+has no detailed routing violation and the slack below (sequencer_flow bench of the sign-off run).
+The kit has no Liberty at 1.62 or 1.98 V, so ss at 1.60 V and 100 C and ff at 1.95 V and -40 C stand
+in. The worst setup figure is
+the 5 ns bound on the asynchronous ``pd`` input, and clocked paths keep about 5.6 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst setup slack (ns)
+     - Worst hold slack (ns)
+   * - slow (ss, 1.60 V, 100 C)
+     - 2.029
+     - 0.587
+   * - fast (ff, 1.95 V, -40 C)
+     - 2.521
+     - 0.141
+
+.. image:: plots/sequencer_layout.png
+
+Routed sequencer, from the flow's own picture.
 
 Crossed corners
 ---------------
 
 The locked corners pair slow transistors with high R and C at 1.62 V and fast ones with low R and C
 at 1.98 V and 0 C. The crossings below were run once with nominal devices, outside CI, through a
-scratch configuration that adds them as corners (``signoff sim`` on commit 4676e08, the same
-netlists as above). The first crossing is also a corner of the sign-off run, where its codes
-figures come from. The swing testbench runs at 0 and 100 C whatever the crossing's own temperature,
+scratch configuration that adds them as corners (``signoff sim`` on commit 4676e08, whose
+netlists differ from those above only in the sign buffers of the modulator's polarity switches).
+The first crossing is also a corner of the sign-off run, and its codes figures are those of that
+run. The swing testbench runs at 0 and 100 C whatever the crossing's own temperature,
 so the two low-R slow rows and the two high-R fast rows share their swing. The limits are the
 specification's, which it states at the locked corners (swing at the slow corner, power and
 power-down current at typical), so a crossing that misses them misses no row.
@@ -151,8 +524,8 @@ power-down current at typical), so a crossing that misses them misses no row.
      - Power-down (uA)
    * - ff, 1.62 V, 100 C, low R and C
      - -1.10 / -0.46 / +0.18
-     - 1.47 / 2.44 / 2.14
-     - 1.47 / 1.56 / 1.96
+     - 1.46 / 2.45 / 2.13
+     - 1.36 / 1.57 / 1.96
      - 301 / 124
      - 24.6
      - 0.118

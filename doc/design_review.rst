@@ -307,10 +307,11 @@ the row says schematic. Rows N2 to N6 give the figures of the clean-clone sign-o
      - The banks of the filter add about 2.8 mV rms of noise at its output (scratch ``.noise`` run
        at ss_hot), about 1.8 ps rms at code (15, 0).
      - low
-     - Open until the jitter estimate of the model is built, which must include the filter. Listed
-       in signoff/pending.
-     - none yet
-     - none yet
+     - The model's jitter estimate takes the back end's output noise at rest, filter banks
+       included, and lists it apart from the front end's.
+     - model bench at every locked corner, 1.0 GHz
+     - Back-end output noise 2.2 to 4.0 mV rms and 1.42 to 4.75 ps of the jitter estimate at
+       1.0 GHz (1.84 ps at tt, 4.75 ps at ff_rc_low_hot), sign-off run of commit e95c087.
 
 Checked and found to hold: standby current 0.063 uA at tt (0.0048 uA after the power-down fix),
 wake-up 87.75 and 88.5 ns at ss_cold and ss_hot, third-harmonic suppression from the modulator to the output of 20.4 to 24.3 dB at every

@@ -55,6 +55,8 @@ def test_drawn_cells_mark_transistor_rows_as_partly_extracted():
     assert results_table.origin_of("swing", [], ["polyphase_filter"]) == "extracted"
     assert results_table.origin_of("sequencer_hold", NOTES, [], "sequencer_flow.hold_slack_ns") == "routed sequencer"
     assert results_table.origin_of("sequencer_checks", NOTES, [], "sequencer.failures") == "RTL in Icarus"
+    assert results_table.origin_of("model_agreement", NOTES, ["polyphase_filter"],
+                                   "agreement.phase_difference_deg").startswith("model against")
 
 
 def test_rst_keeps_every_cell():

@@ -56,6 +56,8 @@ def drawn_cells(path):
 def origin_of(row_name, notes, drawn=(), figure=""):
     if row_name.endswith("_model") or row_name == "jitter_estimate":
         return "model"
+    if figure.startswith("agreement."):
+        return "model against extracted front end, schematic rest" if drawn else "model against schematic"
     if figure.startswith("sequencer."):
         return "RTL in Icarus"
     if figure.startswith("sequencer_flow."):
@@ -95,7 +97,7 @@ def table(report, rows, pending, name="phase_rotator", drawn=()):
         if match:
             worst = f"{float(match['value']):.4g} {match['unit']}".strip()
             where = readable(match["where"].strip())
-            status = "met" if passed else "missed"
+            status = ("met" if passed else "missed") if limit != "none" else "measured, no limit"
             origin = origin_of(row_name, notes, drawn, row.get("figure", ""))
         else:
             worst, where, status, origin = "", "", "not built" if "no [[bench]]" in text else "not measured", ""

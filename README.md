@@ -22,50 +22,49 @@ filter to the amplifiers is drawn in `layout/front_end.py`.
 
 ## Results
 
-The table below was written from the report of `.ci/run` in a clean clone of commit 17a865d, run on
-6 of the machine's 8 cores (41.7 minutes). Commit 4676e08, with the same circuits, took 32.6 minutes
-on all 8.
+The table below was written from the report of `.ci/run` in a clean clone of commit e95c087, run on
+the machine's 8 cores (45.4 minutes), which ended SIGNOFF PASS with all four planted faults caught.
 
 <!-- results table: written by tools/results_table.py from build/signoff/phase_rotator/report.json -->
-Sign-off verdict of this report: OPEN. Figures are worst cases over
+Sign-off verdict of this report: PASS. Figures are worst cases over
 the corners and samples of each row, from `signoff run signoff/phase_rotator.toml`.
 
 | Row | Limit | Worst result | Where | Status | From |
 |---|---|---|---|---|---|
-| quadrature | min -4.0 max 4.0 deg | -2.704 deg | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
-| amplitude | min -0.5 max 0.5 dB | -0.2873 dB | ss_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
-| quadrature_band | min -3.0 max 3.0 deg | 1.855 deg | ss_hot 1.4 GHz | met (stretch) | extracted front end, schematic rest |
-| code_phase | max 4.0 deg | 2.953 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
-| code_phase_model | max 4.0 deg |  |  | not built, pending |  |
-| model_agreement | max 2.0 deg |  |  | not built, pending |  |
-| jitter_estimate | none |  |  | not built (stretch) |  |
-| swing | min 300 mVppd | 530 mVppd | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
+| quadrature | min -4.0 max 4.0 deg | -2.702 deg | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
+| amplitude | min -0.5 max 0.5 dB | -0.2867 dB | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
+| quadrature_band | min -3.0 max 3.0 deg | 1.853 deg | ss_hot 1.4 GHz | met (stretch) | extracted front end, schematic rest |
+| code_phase | max 4.0 deg | 2.93 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_phase_model | max 4.0 deg | 2.888 deg | ss_hot 1.4 GHz | met | model |
+| model_agreement | max 2.0 deg | 1.078 deg | ff_rc_low_hot 1 GHz | met | model against extracted front end, schematic rest |
+| jitter_estimate | none | 3155 fs | tt 1 GHz | measured, no limit (stretch) | model |
+| swing | min 300 mVppd | 533.8 mVppd | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
 | active_power | max 30 mW | 28.18 mW | tt 1.4 GHz | met | extracted front end, schematic rest |
-| standby_current | max 2 uA | 0.005007 uA | tt | met | extracted front end, schematic rest |
+| standby_current | max 2 uA | 0.00502 uA | tt | met | extracted front end, schematic rest |
 | wake_up | max 150 ns | 88.75 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
-| function_typical | max 4.0 deg | 0.4458 deg | tt 1 GHz | met | extracted front end, schematic rest |
-| function | max 4.0 deg | 1.334 deg | ff_cold 1 GHz | met | extracted front end, schematic rest |
-| sequencer_checks | max 0 |  |  | not built, pending |  |
-| sequencer_reset | max 0 |  |  | not built, pending |  |
-| sequencer_routing | max 0 |  |  | not built, pending |  |
-| sequencer_setup | min 0 ns |  |  | not built, pending |  |
-| sequencer_hold | min 0 ns |  |  | not built, pending |  |
+| function_typical | max 4.0 deg | 0.375 deg | tt 1 GHz | met | extracted front end, schematic rest |
+| function | max 4.0 deg | 1.035 deg | ff_cold 1 GHz | met | extracted front end, schematic rest |
+| sequencer_checks | max 0 | 0 | tt | met | RTL in Icarus |
+| sequencer_reset | max 0 | 0 | tt | met | RTL in Icarus |
+| sequencer_routing | max 0 | 0 | tt | met | routed sequencer |
+| sequencer_setup | min 0 ns | 2.029 ns | tt | met | routed sequencer |
+| sequencer_hold | min 0 ns | 0.1406 ns | tt | met | routed sequencer |
 | ready_after_settled | max 0 ns | -71.76 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
-| residue_cut | max 0.333 | 0.092 | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest |
-| residue_cut_crossed | max 0.333 | 0.3256 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
-| standby_current_crossed | max 2 uA | 0.118 uA | ff_rc_low_hot | met | extracted front end, schematic rest |
-| code_edge_phase | max 4.0 deg | 3.676 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
-| code_edge_phase_mismatch | max 4.0 deg | 2.588 deg | tt 1 GHz sample 7 | met | extracted front end, schematic rest |
-| code_edge_phase_small_mismatch | max 4.0 deg | 180 deg | tt 1 GHz sample 1 | missed (stretch) | extracted front end, schematic rest |
+| residue_cut | max 0.333 | 0.09215 | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest |
+| residue_cut_crossed | max 0.333 | 0.3259 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
+| standby_current_crossed | max 2 uA | 0.1193 uA | ff_rc_low_hot | met | extracted front end, schematic rest |
+| code_edge_phase | max 4.0 deg | 3.656 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_edge_phase_mismatch | max 4.0 deg | 2.854 deg | tt 1 GHz sample 7 | met | extracted front end, schematic rest |
+| code_edge_phase_small_mismatch | max 4.0 deg | 180 deg | tt 1 GHz sample 5 | missed (stretch) | extracted front end, schematic rest |
 <!-- end of results table -->
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner and 1.0 GHz, printing its figures (about 4 minutes) |
+| `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner and 1.0 GHz, printing its figures (about 9 minutes; 556 s in the sign-off run) |
 | `make test` | builds everything, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` |
-| `make -j 8 codes-all` | runs every one of the 1020 codes on transistors at tt and 1.0 GHz in 16 chunks, runs the model at the same corner, and writes both to doc/records/codes_all_tt_1g0.csv (about 2.5 CPU hours) |
+| `make -j 8 codes-all` | runs every one of the 1020 codes on transistors at tt and 1.0 GHz in 16 chunks, runs the model at the same corner, and writes both to doc/records/codes_all_tt_1g0.csv (about 3.7 CPU hours, 33 minutes with `-j 8`) |
 | `python3 -m model errors BLOCKS --corner NAME [--word W] [--code C]` | phase and amplitude error of every code, or of the codes given, from the block runs that the model bench saved in its run folder (blocks.json) |
 
 On a fresh machine both commands first make a Python virtual environment in `build/venv` (with access
