@@ -191,8 +191,14 @@ def code_phasors(table, name, freq, threshold, cycles=4):
             for stop, weights in measured_windows(table, freq, threshold, cycles)}
 
 
-def code_edge_errors(table, name, freq, threshold, cycles=4, reference=(15, 0)):
-    """Worst of the rising and falling edge phase errors of each code, as {weights: degrees}."""
+def edge_errors_after(phases, reference, angle):
+    """Rising and falling edge errors of a code after the reference code's edges, in degrees."""
+    return tuple(wrap_deg(phase - base - angle) for phase, base in zip(phases, reference))
+
+
+def code_edge_pairs(table, name, freq, threshold, cycles=4, reference=(15, 0)):
+    """Rising and falling edge phase errors of each code, as {weights: (rising, falling)}, with
+    None for a code whose output stays on one side of zero."""
     time, signal = column(table, "time"), column(table, name)
     windows = measured_windows(table, freq, threshold, cycles)
     if reference not in [weights for _, weights in windows]:
@@ -206,16 +212,19 @@ def code_edge_errors(table, name, freq, threshold, cycles=4, reference=(15, 0)):
             if weights == reference:
                 raise
             edges[weights] = None
-    errors = {}
+    pairs = {}
     for weights, phases in edges.items():
         if weights == (0, 0):
             continue
-        if phases is None:
-            errors[weights] = 180.0
-            continue
         angle = code_angle_deg(weights) - code_angle_deg(reference)
-        errors[weights] = worst(wrap_deg(phase - base - angle) for phase, base in zip(phases, edges[reference]))
-    return errors
+        pairs[weights] = None if phases is None else edge_errors_after(phases, edges[reference], angle)
+    return pairs
+
+
+def code_edge_errors(table, name, freq, threshold, cycles=4, reference=(15, 0)):
+    """Worst of the rising and falling edge phase errors of each code, as {weights: degrees}."""
+    pairs = code_edge_pairs(table, name, freq, threshold, cycles, reference)
+    return {weights: 180.0 if pair is None else worst(pair) for weights, pair in pairs.items()}
 
 
 RING = (13.0, 15.3)
@@ -404,26 +413,24 @@ def every_code(folder, freq, vdd, cycles=4):
     10-bit number, after the deck's first segment, which must be code (15, 0)."""
     table = read_table(os.path.join(folder, "codes.txt"))
     time, signal = column(table, "time"), column(table, "vout")
-    windows = [(stop, code_number(bits)) for _, stop, bits in
-               long_segments(bit_segments(table, vdd / 2), freq, cycles)]
-    if not windows or windows[0][1] != 0b0111100000:
+    windows = [(stop, bits) for _, stop, bits in long_segments(bit_segments(table, vdd / 2), freq, cycles)]
+    if not windows or code_number(windows[0][1]) != 0b0111100000:
         raise MeasureError("the first measured code is not (15, 0)")
     reference_stop = windows[0][0]
     base = phase_deg(phasor(time, signal, freq, reference_stop, cycles))
     base_edges = edge_phases(time, signal, freq, reference_stop, cycles)
     errors = {}
-    for stop, number in windows[1:]:
-        weights = code_weights([int(bit) for bit in format(number, "010b")])
+    for stop, bits in windows[1:]:
+        weights = code_weights(bits)
         if weights == (0, 0):
             continue
         angle = code_angle_deg(weights) - code_angle_deg((15, 0))
         fundamental = wrap_deg(phase_deg(phasor(time, signal, freq, stop, cycles)) - base - angle)
         try:
-            edges = [wrap_deg(phase - reference - angle)
-                     for phase, reference in zip(edge_phases(time, signal, freq, stop, cycles), base_edges)]
+            edges = edge_errors_after(edge_phases(time, signal, freq, stop, cycles), base_edges, angle)
         except MeasureError:
-            edges = [180.0, 180.0]
-        errors[number] = (fundamental, *edges)
+            edges = (180.0, 180.0)
+        errors[code_number(bits)] = (fundamental, *edges)
     return errors
 
 

@@ -351,6 +351,16 @@ Sign-off run too long
    undefined parameters of the kit's models. ngspice's device bypass saved 23% of a transient, but
    the edges of the codes testbench then failed to settle within 1 deg (ss_hot, 1.4 GHz).
 
+Every-code record unsettled
+   The first ``make codes-all`` measured its reference (15, 0) 20 ns after start-up and the other
+   codes in angle order, 8 ns and four cycles each. Code (15, 0) measured again about 180 ns later
+   moved by -0.33 deg on its rising edge and +0.46 deg on its falling one, and steps from large
+   codes into (1, 0) left its rising edge 0.57 deg from the codes testbench (tt, 1.0 GHz). The
+   reference is now measured at 150 ns and again at the end of each chunk, and the codes run in
+   shells of radius, by angle within a shell, 10 ns and four cycles each. The repeated reference
+   then came back within 0.006 deg in the fundamental and 0.17 deg at its edges. The codes testbench
+   itself was run with 150 ns instead of 20 ns of settling and moved by no more than 0.011 deg.
+
 Mismatch dropped after the word search
    The search turns mismatch off for the word and on again for the transient. The flag that told a
    mismatch run from a nominal one was a ``.csparam`` of MC_MM_SWITCH, which the reset after the

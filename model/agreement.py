@@ -17,16 +17,12 @@ def transistor_errors(folder, freq, vdd):
     """Fundamental, rising and falling edge error of each measured code after (15, 0)."""
     table = measure.read_table(os.path.join(folder, "codes.txt"))
     fundamental = measure.code_phase_errors(measure.code_phasors(table, "vout", freq, vdd / 2))
-    time, signal = measure.column(table, "time"), measure.column(table, "vout")
-    edges = {weights: measure.edge_phases(time, signal, freq, stop, 4)
-             for stop, weights in measure.measured_windows(table, freq, vdd / 2, 4)}
-    if REFERENCE not in edges:
-        raise ModelError("the codes testbench did not measure code (15, 0)")
+    edges = measure.code_edge_pairs(table, "vout", freq, vdd / 2, reference=REFERENCE)
     result = {}
     for weights, value in fundamental.items():
-        angle = equations.code_angle_deg(weights) - equations.code_angle_deg(REFERENCE)
-        rising, falling = (equations.wrap_deg(phase - base - angle)
-                           for phase, base in zip(edges[weights], edges[REFERENCE]))
+        if edges[weights] is None:
+            raise ModelError(f"code {weights} has no edge in the codes testbench")
+        rising, falling = edges[weights]
         result[weights] = {"fundamental_deg": value, "rising_deg": rising, "falling_deg": falling}
     return result
 

@@ -62,11 +62,10 @@ SEGMENTS = ("i", "q", "i_negative", "q_negative", "none")
 
 
 def macro(folder, header, netlist, freq, word):
-    spice.run("macro_tran", deck("macro_tran", header, netlist), folder, {"WORD": word})
+    log = spice.run("macro_tran", deck("macro_tran", header, netlist), folder, {"WORD": word})
+    first, segment = spice.rows(log, "segments", 2)[0]
     table = measure.read_table(os.path.join(folder, "macro.txt"))
     time = measure.column(table, "time")
-    first = 16e-9 + 4 / freq
-    segment = 6e-9 + 4 / freq
     if time[-1] < first + 4 * segment - 1e-12:
         raise ModelError("macro_tran stopped early")
     stops = dict(zip(SEGMENTS, [first + k * segment - GUARD for k in range(5)]))
@@ -107,19 +106,11 @@ def amplifier(folder, header, netlist, freq, level, amplitude):
 def modulator(folder, header, netlist, high, low):
     log = spice.run("modulator_op", deck("modulator_op", header, netlist), folder,
                     {"HIGH": f"{high:.5f}", "LOW": f"{low:.5f}"})
-    values = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "tree":
-            try:
-                values[words[1]] = float(words[2])
-            except ValueError:
-                raise ModelError(f"modulator_op: not a number in '{line.strip()}'") from None
-    expected = ["none", "8", "7", "6", "5", "3", "2", "1", "0"]
-    missing = [name for name in expected if name not in values]
+    rest = spice.rows(log, "rest", 1)[0][0]
+    values = {str(int(bit)): value for bit, value in spice.rows(log, "tree", 2)}
+    missing = [bit for bit in ("8", "7", "6", "5", "3", "2", "1", "0") if bit not in values]
     if missing:
-        raise ModelError(f"modulator_op: no tree line for {', '.join(missing)}")
-    rest = values["none"]
+        raise ModelError(f"modulator_op: no tree line for bits {', '.join(missing)}")
     # c8 to c5 are the I trees of 8, 4, 2 and 1 units, c3 to c0 the Q trees
     return {
         "tree_i": [values[bit] - rest for bit in ("5", "6", "7", "8")],
@@ -156,8 +147,8 @@ def characterize(folder, header, netlist, freq, corner, word=None):
     """Every block run at one corner and frequency, as one parameter set."""
     parameters = {"corner": corner, "freq": freq}
     parameters.update(frontend(folder, header, netlist))
-    chosen = best_word(parameters) if word is None else word
     parameters["model_word"] = best_word(parameters)
+    chosen = parameters["model_word"] if word is None else word
     parameters.update(macro(folder, header, netlist, freq, chosen))
     amplitude = abs(unpack(parameters["polyphase_i_at_word"])[0])
     parameters.update(amplifier(folder, header, netlist, freq, parameters["polyphase_level"], amplitude))

@@ -16,7 +16,7 @@ BOLTZMANN = 1.380649e-23
 PROBE_LOAD = 20e3
 
 
-def integrate(folder, name, column):
+def read_spectrum(folder, name, column):
     table = measure.read_table(os.path.join(folder, name))
     return measure.column(table, "frequency"), measure.column(table, column)
 
@@ -55,7 +55,7 @@ def estimate(folder, header, netlist, parameters, word, temp):
     # front end: noise at the amplifier inputs over the slope of the sine there; the
     # amplifiers' own noise is left out, because at a balanced operating point their
     # small-signal gain is not that of a limiting chain
-    frequency, density = integrate(folder, "front_noise.txt", "density")
+    frequency, density = read_spectrum(folder, "front_noise.txt", "density")
     front_noise = rms(frequency, density)
     amplitude = abs(unpack(parameters["polyphase_i_at_word"])[0])
     front = front_noise / (2 * np.pi * freq * amplitude)
@@ -63,7 +63,7 @@ def estimate(folder, header, netlist, parameters, word, temp):
     # back end: its output noise over the output's slope at code (15, 0)
     spice.run("back_noise", deck("back_noise", header, netlist, ("klu",)), folder,
               {"WORD": word, "HIGH": parameters["amplifier_high"], "LOW": parameters["amplifier_low"]})
-    frequency, density = integrate(folder, "back_noise.txt", "density")
+    frequency, density = read_spectrum(folder, "back_noise.txt", "density")
     back_noise = rms(frequency, density)
     back = back_noise / crossing_slope(unpack(parameters["output_i"])[:HARMONICS], freq)
     return {

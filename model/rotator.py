@@ -11,8 +11,6 @@ REFERENCE = (15, 0)
 
 class Rotator:
     def __init__(self, parameters):
-        self.parameters = parameters
-        self.freq = parameters["freq"]
         self.run_word = parameters["word"]
         self.polyphase_i = unpack(parameters["polyphase_i"])
         self.polyphase_q = unpack(parameters["polyphase_q"])

@@ -59,10 +59,9 @@ def compose(deck, header, netlist, drop_options=()):
         raise ModelError(f"{header}: no such header")
     lines = expand(deck, defined_cells(netlist))
     title, body = lines[0], lines[1:]
-    if any(option in line for line in body for option in drop_options):
-        body = [line for line in body
-                if not (line.lstrip().lower().startswith(".option")
-                        and any(option in line for option in drop_options))]
+    body = [line for line in body
+            if not (line.lstrip().lower().startswith(".option")
+                    and any(option in line for option in drop_options))]
     with open(header) as handle:
         head = handle.read().rstrip("\n")
     return "\n".join([title, head, f".include {netlist}", *body]) + "\n"
@@ -86,14 +85,14 @@ def run(name, text, folder, values=None, timeout=1800):
                                 stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     except subprocess.TimeoutExpired:
         raise ModelError(f"{name}: ngspice ran past {timeout} s") from None
-    text = open(log).read() if os.path.isfile(log) else ""
+    output = open(log).read() if os.path.isfile(log) else ""
     if result.returncode != 0:
         raise ModelError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
+    for line in output.splitlines():
         lower = line.lower()
         if lower.startswith("error") or "fatal" in lower or "simulation(s) aborted" in lower:
             raise ModelError(f"{name}: {line.strip()} (see {log})")
-    return text
+    return output
 
 
 def rows(log, keyword, width):

@@ -13,6 +13,8 @@ ven_back en_back 0 {vdd}
 .param first={16n+4/freq} seg={6n+4/freq} edge=100p
 .param second={first+seg} third={first+2*seg} fourth={first+3*seg}
 .csparam macro_stop={first+4*seg}
+.csparam macro_first={first}
+.csparam macro_segment={seg}
 vcode9 c9 0 pwl(0 0 {second} 0 {second+edge} {vdd} {third} {vdd} {third+edge} 0)
 vcode8 c8 0 pwl(0 {vdd} {first} {vdd} {first+edge} 0 {second} 0 {second+edge} {vdd} {third} {vdd} {third+edge} 0)
 vcode7 c7 0 pwl(0 {vdd} {first} {vdd} {first+edge} 0 {second} 0 {second+edge} {vdd} {third} {vdd} {third+edge} 0)
@@ -28,6 +30,7 @@ vcode0 c0 0 pwl(0 0 {first} 0 {first+edge} {vdd} {second} {vdd} {second+edge} 0 
 set num_threads=1
 let set_word = @WORD@
 .include ../../benches/tune_sources.inc
+echo "segments $&macro_first $&macro_segment"
 
 save xdut.ip xdut.in xdut.qp xdut.qn xdut.xfe.i_p xdut.xfe.i_n xdut.xfe.q_p xdut.xfe.q_n
 + xdut.mod_p xdut.mod_n xdut.filter_p xdut.filter_n out_p out_n c8 c3

@@ -28,7 +28,7 @@ xmod ip in qp qn c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 mod_p mod_n ib_mod vdd 0 vector_m
 set num_threads=1
 op
 let out = v(mod_p) - v(mod_n)
-echo "tree none $&out"
+echo "rest $&out"
 destroy all
 foreach bit 8 7 6 5 3 2 1 0
   alter @vcode$bit[dc] = $&supply
