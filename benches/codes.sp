@@ -8,21 +8,27 @@ ven_bias en_bias 0 {vdd}
 ven_front en_front 0 {vdd}
 ven_back en_back 0 {vdd}
 
-* twelve codes near radius 15 at 30 degree steps, then (1,0) (0,1) (15,15) (-15,-15) (1,1) (-1,-1)
-* each code holds long enough for the filter's coupling to settle after a sign change,
-* then four whole cycles are measured
-.param settle=20n seg={14n+4/freq} edge=100p
-.csparam codes_stop={settle+18*seg}
-vcode9 c9 0 pwl(0 {vdd*0} {settle+4*seg} {vdd*0} {settle+4*seg+edge} {vdd*1} {settle+9*seg} {vdd*1} {settle+9*seg+edge} {vdd*0} {settle+15*seg} {vdd*0} {settle+15*seg+edge} {vdd*1} {settle+16*seg} {vdd*1} {settle+16*seg+edge} {vdd*0} {settle+17*seg} {vdd*0} {settle+17*seg+edge} {vdd*1})
-vcode8 c8 0 pwl(0 {vdd*1} {settle+3*seg} {vdd*1} {settle+3*seg+edge} {vdd*0} {settle+4*seg} {vdd*0} {settle+4*seg+edge} {vdd*1} {settle+9*seg} {vdd*1} {settle+9*seg+edge} {vdd*0} {settle+10*seg} {vdd*0} {settle+10*seg+edge} {vdd*1} {settle+12*seg} {vdd*1} {settle+12*seg+edge} {vdd*0} {settle+14*seg} {vdd*0} {settle+14*seg+edge} {vdd*1} {settle+16*seg} {vdd*1} {settle+16*seg+edge} {vdd*0})
-vcode7 c7 0 pwl(0 {vdd*1} {settle+2*seg} {vdd*1} {settle+2*seg+edge} {vdd*0} {settle+5*seg} {vdd*0} {settle+5*seg+edge} {vdd*1} {settle+8*seg} {vdd*1} {settle+8*seg+edge} {vdd*0} {settle+11*seg} {vdd*0} {settle+11*seg+edge} {vdd*1} {settle+12*seg} {vdd*1} {settle+12*seg+edge} {vdd*0} {settle+14*seg} {vdd*0} {settle+14*seg+edge} {vdd*1} {settle+16*seg} {vdd*1} {settle+16*seg+edge} {vdd*0})
-vcode6 c6 0 pwl(0 {vdd*1} {settle+1*seg} {vdd*1} {settle+1*seg+edge} {vdd*0} {settle+6*seg} {vdd*0} {settle+6*seg+edge} {vdd*1} {settle+7*seg} {vdd*1} {settle+7*seg+edge} {vdd*0} {settle+14*seg} {vdd*0} {settle+14*seg+edge} {vdd*1} {settle+16*seg} {vdd*1} {settle+16*seg+edge} {vdd*0})
-vcode5 c5 0 pwl(0 {vdd*1} {settle+2*seg} {vdd*1} {settle+2*seg+edge} {vdd*0} {settle+5*seg} {vdd*0} {settle+5*seg+edge} {vdd*1} {settle+8*seg} {vdd*1} {settle+8*seg+edge} {vdd*0} {settle+11*seg} {vdd*0} {settle+11*seg+edge} {vdd*1} {settle+13*seg} {vdd*1} {settle+13*seg+edge} {vdd*0} {settle+14*seg} {vdd*0} {settle+14*seg+edge} {vdd*1})
-vcode4 c4 0 pwl(0 {vdd*0} {settle+7*seg} {vdd*0} {settle+7*seg+edge} {vdd*1} {settle+12*seg} {vdd*1} {settle+12*seg+edge} {vdd*0} {settle+15*seg} {vdd*0} {settle+15*seg+edge} {vdd*1} {settle+16*seg} {vdd*1} {settle+16*seg+edge} {vdd*0} {settle+17*seg} {vdd*0} {settle+17*seg+edge} {vdd*1})
-vcode3 c3 0 pwl(0 {vdd*0} {settle+1*seg} {vdd*0} {settle+1*seg+edge} {vdd*1} {settle+6*seg} {vdd*1} {settle+6*seg+edge} {vdd*0} {settle+7*seg} {vdd*0} {settle+7*seg+edge} {vdd*1} {settle+12*seg} {vdd*1} {settle+12*seg+edge} {vdd*0} {settle+14*seg} {vdd*0} {settle+14*seg+edge} {vdd*1} {settle+16*seg} {vdd*1} {settle+16*seg+edge} {vdd*0})
-vcode2 c2 0 pwl(0 {vdd*0} {settle+2*seg} {vdd*0} {settle+2*seg+edge} {vdd*1} {settle+5*seg} {vdd*1} {settle+5*seg+edge} {vdd*0} {settle+8*seg} {vdd*0} {settle+8*seg+edge} {vdd*1} {settle+11*seg} {vdd*1} {settle+11*seg+edge} {vdd*0} {settle+14*seg} {vdd*0} {settle+14*seg+edge} {vdd*1} {settle+16*seg} {vdd*1} {settle+16*seg+edge} {vdd*0})
-vcode1 c1 0 pwl(0 {vdd*0} {settle+3*seg} {vdd*0} {settle+3*seg+edge} {vdd*1} {settle+4*seg} {vdd*1} {settle+4*seg+edge} {vdd*0} {settle+9*seg} {vdd*0} {settle+9*seg+edge} {vdd*1} {settle+10*seg} {vdd*1} {settle+10*seg+edge} {vdd*0} {settle+14*seg} {vdd*0} {settle+14*seg+edge} {vdd*1} {settle+16*seg} {vdd*1} {settle+16*seg+edge} {vdd*0})
-vcode0 c0 0 pwl(0 {vdd*0} {settle+2*seg} {vdd*0} {settle+2*seg+edge} {vdd*1} {settle+5*seg} {vdd*1} {settle+5*seg+edge} {vdd*0} {settle+8*seg} {vdd*0} {settle+8*seg+edge} {vdd*1} {settle+11*seg} {vdd*1} {settle+11*seg+edge} {vdd*0} {settle+13*seg} {vdd*0} {settle+13*seg+edge} {vdd*1})
+* (15,15) (-15,-15) (-1,-1) (1,1) (0,1) (1,0), then twelve codes near radius 15 at 30 degree
+* steps, and (15,0) again to show that the reference has not moved
+* The reference is held through the start-up, since at ss and 1.4 GHz the front end's edges still
+* move 0.13 deg at 49 ns and 0.02 deg at 69 ns. Each segment then holds `hold` for the code step
+* and eight whole cycles, the last four measured and the four before them showing the drift.
+* The summing filter's coupling keeps the last code's ripple, 15 times the amplitude of (-1,-1)
+* after (-15,-15), and the flip to (1,1) starts from half a turn away, so those two segments
+* get `recover` more. The return follows (13,-8), the mildest step, because a step from a
+* small code to a large one leaves a slower tail.
+.param start=60n hold=8.5n recover=3n seg={hold+8/freq} edge=100p
+.csparam codes_stop={start+19*seg+2*recover}
+vcode9 c9 0 pwl(0 {vdd*0} {start+2*seg} {vdd*0} {start+2*seg+edge} {vdd*1} {start+4*seg+recover} {vdd*1} {start+4*seg+recover+edge} {vdd*0} {start+10*seg+2*recover} {vdd*0} {start+10*seg+2*recover+edge} {vdd*1} {start+15*seg+2*recover} {vdd*1} {start+15*seg+2*recover+edge} {vdd*0})
+vcode8 c8 0 pwl(0 {vdd*1} {start+3*seg} {vdd*1} {start+3*seg+edge} {vdd*0} {start+7*seg+2*recover} {vdd*0} {start+7*seg+2*recover+edge} {vdd*1} {start+9*seg+2*recover} {vdd*1} {start+9*seg+2*recover+edge} {vdd*0} {start+10*seg+2*recover} {vdd*0} {start+10*seg+2*recover+edge} {vdd*1} {start+15*seg+2*recover} {vdd*1} {start+15*seg+2*recover+edge} {vdd*0} {start+16*seg+2*recover} {vdd*0} {start+16*seg+2*recover+edge} {vdd*1})
+vcode7 c7 0 pwl(0 {vdd*1} {start+3*seg} {vdd*1} {start+3*seg+edge} {vdd*0} {start+7*seg+2*recover} {vdd*0} {start+7*seg+2*recover+edge} {vdd*1} {start+8*seg+2*recover} {vdd*1} {start+8*seg+2*recover+edge} {vdd*0} {start+11*seg+2*recover} {vdd*0} {start+11*seg+2*recover+edge} {vdd*1} {start+14*seg+2*recover} {vdd*1} {start+14*seg+2*recover+edge} {vdd*0} {start+17*seg+2*recover} {vdd*0} {start+17*seg+2*recover+edge} {vdd*1})
+vcode6 c6 0 pwl(0 {vdd*1} {start+3*seg} {vdd*1} {start+3*seg+edge} {vdd*0} {start+12*seg+2*recover} {vdd*0} {start+12*seg+2*recover+edge} {vdd*1} {start+13*seg+2*recover} {vdd*1} {start+13*seg+2*recover+edge} {vdd*0} {start+18*seg+2*recover} {vdd*0} {start+18*seg+2*recover+edge} {vdd*1})
+vcode5 c5 0 pwl(0 {vdd*1} {start+5*seg+2*recover} {vdd*1} {start+5*seg+2*recover+edge} {vdd*0} {start+6*seg+2*recover} {vdd*0} {start+6*seg+2*recover+edge} {vdd*1} {start+8*seg+2*recover} {vdd*1} {start+8*seg+2*recover+edge} {vdd*0} {start+11*seg+2*recover} {vdd*0} {start+11*seg+2*recover+edge} {vdd*1} {start+14*seg+2*recover} {vdd*1} {start+14*seg+2*recover+edge} {vdd*0} {start+17*seg+2*recover} {vdd*0} {start+17*seg+2*recover+edge} {vdd*1})
+vcode4 c4 0 pwl(0 {vdd*0} {start+2*seg} {vdd*0} {start+2*seg+edge} {vdd*1} {start+4*seg+recover} {vdd*1} {start+4*seg+recover+edge} {vdd*0} {start+13*seg+2*recover} {vdd*0} {start+13*seg+2*recover+edge} {vdd*1} {start+18*seg+2*recover} {vdd*1} {start+18*seg+2*recover+edge} {vdd*0})
+vcode3 c3 0 pwl(0 {vdd*0} {start+1*seg} {vdd*0} {start+1*seg+edge} {vdd*1} {start+3*seg} {vdd*1} {start+3*seg+edge} {vdd*0} {start+7*seg+2*recover} {vdd*0} {start+7*seg+2*recover+edge} {vdd*1} {start+12*seg+2*recover} {vdd*1} {start+12*seg+2*recover+edge} {vdd*0} {start+13*seg+2*recover} {vdd*0} {start+13*seg+2*recover+edge} {vdd*1} {start+18*seg+2*recover} {vdd*1} {start+18*seg+2*recover+edge} {vdd*0})
+vcode2 c2 0 pwl(0 {vdd*0} {start+1*seg} {vdd*0} {start+1*seg+edge} {vdd*1} {start+3*seg} {vdd*1} {start+3*seg+edge} {vdd*0} {start+8*seg+2*recover} {vdd*0} {start+8*seg+2*recover+edge} {vdd*1} {start+11*seg+2*recover} {vdd*1} {start+11*seg+2*recover+edge} {vdd*0} {start+14*seg+2*recover} {vdd*0} {start+14*seg+2*recover+edge} {vdd*1} {start+17*seg+2*recover} {vdd*1} {start+17*seg+2*recover+edge} {vdd*0})
+vcode1 c1 0 pwl(0 {vdd*0} {start+1*seg} {vdd*0} {start+1*seg+edge} {vdd*1} {start+3*seg} {vdd*1} {start+3*seg+edge} {vdd*0} {start+9*seg+2*recover} {vdd*0} {start+9*seg+2*recover+edge} {vdd*1} {start+10*seg+2*recover} {vdd*1} {start+10*seg+2*recover+edge} {vdd*0} {start+15*seg+2*recover} {vdd*0} {start+15*seg+2*recover+edge} {vdd*1} {start+16*seg+2*recover} {vdd*1} {start+16*seg+2*recover+edge} {vdd*0})
+vcode0 c0 0 pwl(0 {vdd*0} {start+1*seg} {vdd*0} {start+1*seg+edge} {vdd*1} {start+6*seg+2*recover} {vdd*1} {start+6*seg+2*recover+edge} {vdd*0} {start+8*seg+2*recover} {vdd*0} {start+8*seg+2*recover+edge} {vdd*1} {start+11*seg+2*recover} {vdd*1} {start+11*seg+2*recover+edge} {vdd*0} {start+14*seg+2*recover} {vdd*0} {start+14*seg+2*recover+edge} {vdd*1} {start+17*seg+2*recover} {vdd*1} {start+17*seg+2*recover+edge} {vdd*0})
 
 .control
 set num_threads=1

@@ -90,6 +90,23 @@ def edge_phases(time, signal, freq, stop, cycles):
     return tuple(result)
 
 
+def window_drift(time, signal, freq, stop, cycles=4):
+    """Movement of the fundamental phase and of the rising and falling edge phases from the
+    `cycles` whole cycles before the measured window to the window ending at stop, in degrees,
+    as (fundamental, rising, falling)."""
+    earlier = stop - cycles / freq
+    edges = [wrap_deg(now - before) for now, before in zip(edge_phases(time, signal, freq, stop, cycles),
+                                                           edge_phases(time, signal, freq, earlier, cycles))]
+    return (phase_drift(time, signal, freq, stop, cycles), *edges)
+
+
+def phase_drift(time, signal, freq, stop, cycles=4):
+    """Movement of the fundamental phase from the `cycles` whole cycles before the window ending at
+    stop to that window, in degrees."""
+    return wrap_deg(phase_deg(phasor(time, signal, freq, stop, cycles))
+                    - phase_deg(phasor(time, signal, freq, stop - cycles / freq, cycles)))
+
+
 def edge_settling_time(time, signal, freq, start, stop, degrees, cycles=4):
     """Time after start from which every rising and every falling zero crossing up to stop lies
     within `degrees` of the edge phase of the last `cycles` whole cycles."""
@@ -138,6 +155,16 @@ def amplitude_mismatch_db(i, q):
     return level_db(q) - level_db(i)
 
 
+def quadrature_drift(time, i, q, freq, stop, cycles=4):
+    """Movement of the quadrature error in degrees and of the amplitude mismatch in dB from the
+    `cycles` whole cycles before the window ending at stop to that window."""
+    earlier = stop - cycles / freq
+    now = [phasor(time, signal, freq, stop, cycles) for signal in (i, q)]
+    before = [phasor(time, signal, freq, earlier, cycles) for signal in (i, q)]
+    return (wrap_deg(quadrature_error_deg(*now) - quadrature_error_deg(*before)),
+            amplitude_mismatch_db(*now) - amplitude_mismatch_db(*before))
+
+
 # codes
 
 def code_weights(bits):
@@ -180,8 +207,15 @@ def long_segments(segments, freq, cycles, guard=0.1e-9, settle=2e-9):
 
 
 def measured_windows(table, freq, threshold, cycles):
-    """(stop, weights) of each code segment long enough to settle and then hold `cycles` whole cycles."""
-    return [(stop, weights) for _, stop, weights in long_segments(code_segments(table, threshold), freq, cycles)]
+    """(stop, weights) of the first segment of each code long enough to settle and then hold
+    `cycles` whole cycles."""
+    # The reference code also closes the run. Every error refers to its first window, which
+    # comes before the codes as in the every-code deck, and the return only bounds how far
+    # that reference moved (reference_return).
+    windows = {}
+    for _, stop, weights in long_segments(code_segments(table, threshold), freq, cycles):
+        windows.setdefault(weights, stop)
+    return [(stop, weights) for weights, stop in windows.items()]
 
 
 def code_phasors(table, name, freq, threshold, cycles=4):
@@ -254,10 +288,66 @@ def code_settling_ns(table, name, freq, threshold, degrees=1.0, cycles=4, ring_o
             edge_phases(time, signal, freq, stop, cycles)
         except MeasureError:
             continue
+        # A final phase that still moves would hide a tail longer than the segment. Under half
+        # the tolerance over four cycles leaves a 1.5 ns tail within a tenth of it, while the
+        # offsets of a mismatch sample can move a small code about 0.3 deg at ss.
+        if start > stop - 2 * cycles / freq:
+            raise MeasureError(f"code {weights} holds fewer than {2 * cycles} cycles")
+        drift = max(abs(value) for value in window_drift(time, signal, freq, stop, cycles))
+        if drift > degrees / 2:
+            raise MeasureError(f"code {weights} is still moving {drift:.3g} deg at {stop:.4g} s")
         times.append(edge_settling_time(time, signal, freq, start, stop, degrees, cycles))
     if not times:
         raise MeasureError("no code step has edges")
     return 1e9 * max(times)
+
+
+def code_drifts(table, name, freq, threshold, cycles=4):
+    """Movement of the fundamental, rising and falling edge phase of every measured window from
+    the `cycles` cycles before it, as [(weights, (fundamental, rising, falling))] in degrees."""
+    time, signal = column(table, "time"), column(table, name)
+    windows = long_segments(code_segments(table, threshold), freq, cycles)
+    if not windows:
+        raise MeasureError("no code segment to measure")
+    drifts = []
+    for start, stop, weights in windows:
+        if start > stop - 2 * cycles / freq:
+            raise MeasureError(f"code {weights} holds fewer than {2 * cycles} cycles")
+        try:
+            drift = window_drift(time, signal, freq, stop, cycles)
+        except MeasureError:
+            # no edges in the measured window leaves the fundamental alone to judge, while
+            # edges that appear only in the measured window count as half a turn
+            fundamental = phase_drift(time, signal, freq, stop, cycles)
+            try:
+                edge_phases(time, signal, freq, stop, cycles)
+            except MeasureError:
+                drift = (fundamental,)
+            else:
+                drift = (fundamental, 180.0, 180.0)
+        drifts.append((weights, drift))
+    return drifts
+
+
+def reference_return(table, name, freq, threshold, cycles=4, reference=(15, 0)):
+    """Change of the reference code's fundamental, rising and falling edge phase from its first
+    measured window to its return at the end of the run, in degrees."""
+    time, signal = column(table, "time"), column(table, name)
+    windows = long_segments(code_segments(table, threshold), freq, cycles)
+    stops = [stop for _, stop, weights in windows if weights == reference]
+    if len(stops) < 2 or windows[-1][2] != reference:
+        raise MeasureError(f"the run does not end with a return to the reference code {reference}")
+    first, last = stops[0], stops[-1]
+    fundamental = wrap_deg(phase_deg(phasor(time, signal, freq, last, cycles))
+                           - phase_deg(phasor(time, signal, freq, first, cycles)))
+    edges = [wrap_deg(after - before) for before, after in zip(edge_phases(time, signal, freq, first, cycles),
+                                                              edge_phases(time, signal, freq, last, cycles))]
+    return (fundamental, *edges)
+
+
+def worst_drift(drifts, back):
+    """Largest movement of any window of code_drifts() and of the reference's return, in degrees."""
+    return max(abs(worst(drift)) for drift in [values for _, values in drifts] + [back])
 
 
 def code_phase_errors(phasors, reference=(15, 0)):
@@ -335,13 +425,28 @@ def frontend(folder, freq):
     if headroom:
         figures.update({f"{name}_v": value for name, value in headroom.items()})
         figures["headroom_min_v"] = min(headroom.values())
-    sine = os.path.join(folder, "sine.txt")
-    if os.path.exists(sine):
-        other = read_table(sine)
+
+    drifts = {"square": quadrature_drift(time, column(table, "vi"), column(table, "vq"), freq, stop, cycles)}
+
+    # nominal runs add a small sine and a large square
+    others = [name for name in ("sine", "large") if os.path.exists(os.path.join(folder, f"{name}.txt"))]
+    if others and len(others) != 2:
+        raise MeasureError(f"only {others[0]}.txt of sine.txt and large.txt was written")
+    for name in others:
+        other = read_table(os.path.join(folder, f"{name}.txt"))
         other_time = column(other, "time")
-        figures["quadrature_sine_deg"] = quadrature_error_deg(
-            phasor(other_time, column(other, "vi"), freq, other_time[-1], cycles),
-            phasor(other_time, column(other, "vq"), freq, other_time[-1], cycles))
+        other_i, other_q = column(other, "vi"), column(other, "vq")
+        i = phasor(other_time, other_i, freq, other_time[-1], cycles)
+        q = phasor(other_time, other_q, freq, other_time[-1], cycles)
+        figures[f"quadrature_{name}_deg"] = quadrature_error_deg(i, q)
+        figures[f"amplitude_{name}_db"] = amplitude_mismatch_db(i, q)
+        drifts[name] = quadrature_drift(other_time, other_i, other_q, freq, other_time[-1], cycles)
+
+    for name, (degrees, decibels) in drifts.items():
+        figures[f"{name}_drift_deg"] = degrees
+        figures[f"{name}_drift_db"] = decibels
+    figures["settle_drift_deg"] = max(abs(degrees) for degrees, _ in drifts.values())
+    figures["settle_drift_db"] = max(abs(decibels) for _, decibels in drifts.values())
     return figures
 
 
@@ -349,16 +454,22 @@ def limiting(folder, freq):
     table = read_table(os.path.join(folder, "limiting.txt"))
     time = column(table, "time")
     stop, cycles = time[-1], int(round(4e-9 * freq))
-    at_filter = amplitude_mismatch_db(*(phasor(time, column(table, name), freq, stop, cycles)
-                                        for name in ("filter_i", "filter_q")))
-    at_output = amplitude_mismatch_db(*(phasor(time, column(table, name), freq, stop, cycles)
-                                        for name in ("vi", "vq")))
+
+    def mismatch(names, end):
+        return amplitude_mismatch_db(*(phasor(time, column(table, name), freq, end, cycles) for name in names))
+
+    at_filter = mismatch(("filter_i", "filter_q"), stop)
+    at_output = mismatch(("vi", "vq"), stop)
     if abs(at_filter) < 0.05:
         raise MeasureError(f"the word one step off leaves only {at_filter:.3f} dB at the filter")
+    earlier = stop - cycles / freq
+    before = abs(mismatch(("vi", "vq"), earlier) / mismatch(("filter_i", "filter_q"), earlier))
     return {
         "filter_mismatch_db": at_filter,
         "output_mismatch_db": at_output,
         "residue_ratio": abs(at_output / at_filter),
+        # how far the ratio moved from the cycles before the measured ones
+        "settle_drift": abs(abs(at_output / at_filter) - before),
     }
 
 
@@ -401,6 +512,18 @@ def codes(folder, freq, vdd):
     figures["compression_pct"] = 100.0 * (1.0 - spread["vout"] / spread["vmod"])
     figures["code_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2)
     figures["ring_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2, ring_only=True)
+
+    # settledness of every window and the reference's return, under one figure
+    back = reference_return(table, "vout", freq, vdd / 2)
+    drifts = code_drifts(table, "vout", freq, vdd / 2)
+    if drifts[0][0] != (15, 0):
+        raise MeasureError("the run does not open with the reference code (15, 0)")
+    for weights, drift in drifts[1:-1]:
+        figures[f"drift_{code_label(weights)}_deg"] = worst(drift)
+    figures["reference_drift_deg"] = worst(drifts[0][1])
+    figures["return_drift_deg"] = worst(drifts[-1][1])
+    figures["reference_return_deg"] = worst(back)
+    figures["settle_drift_deg"] = worst_drift(drifts, back)
     return figures
 
 
@@ -464,19 +587,72 @@ def rotate(folder, freq, vdd):
     errors = code_phase_errors(code_phasors(table, "vout", freq, vdd / 2))
     if len(errors) < 8:
         raise MeasureError(f"{len(errors)} codes measured after wake-up, 8 expected")
+    # each segment's drift compares the largest pair of equal windows, up to four cycles each,
+    # that ends 1 ns clear of its step; phase_error_deg reads the fundamental, whose drift is
+    # also given alone
+    drift = []
+    for start, stop, _ in long_segments(segments, freq, 4):
+        cycles = min(4, int((stop - start - 1e-9) * freq / 2))
+        drift.append([abs(value) for value in window_drift(time, out, freq, stop, cycles)])
     return {
         "wake_ns": 1e9 * (settled - released),
         "ready_ns": 1e9 * (ready - released),
         "ready_to_settled_ns": 1e9 * (settled - ready),
         "phase_error_deg": abs(worst(errors.values())),
+        "settle_drift_deg": max(max(row) for row in drift),
+        "fundamental_drift_deg": max(row[0] for row in drift),
+    }
+
+
+def ripple_response(time, signal, supply, freq, ratio=8, periods=4):
+    """Peak phase deviation of the rising and of the falling edges at the ripple frequency
+    freq / ratio, in degrees, the peak ripple on the supply in mV, and how far the edges'
+    mean phase moved from the second-last ripple period to the last, in degrees. A line through
+    the edge phases takes up any slow drift before the ripple is fitted."""
+    ripple_freq = freq / ratio
+    stop = time[-1]
+    start = stop - periods / ripple_freq
+    millivolts = 1000.0 * abs(phasor(time, supply, ripple_freq, stop, periods))
+    if millivolts < 0.1:
+        raise MeasureError(f"only {millivolts:.3g} mV of ripple on the supply")
+    deviations, drifts = [], []
+    for rising, target in ((True, -90.0), (False, 90.0)):
+        edges, times = crossings(time, signal, 0.0, rising)
+        times = times[(time[edges] > start) & (time[edges] <= stop)]
+        if len(times) < periods * ratio - 1:
+            raise MeasureError(f"{len(times)} {'rising' if rising else 'falling'} edges in {periods * ratio} cycles")
+        phases = np.degrees(np.unwrap(np.radians(target - 360.0 * freq * times)))
+        angle = 2 * np.pi * ripple_freq * times
+        basis = np.column_stack([np.ones_like(times), times - start, np.cos(angle), np.sin(angle)])
+        fit = np.linalg.lstsq(basis, phases, rcond=None)[0]
+        deviations.append(math.hypot(fit[2], fit[3]))
+        last = times > stop - 1 / ripple_freq
+        before = (times > stop - 2 / ripple_freq) & ~last
+        drifts.append(float(np.mean(phases[last]) - np.mean(phases[before])))
+    return deviations, millivolts, worst(drifts)
+
+
+def ripple(folder, freq):
+    table = read_table(os.path.join(folder, "ripple.txt"))
+    (rising, falling), millivolts, drift = ripple_response(
+        column(table, "time"), column(table, "vout"), column(table, "vsupply"), freq)
+    return {
+        "ripple_mv": millivolts,
+        "rising_deg_per_mv": rising / millivolts,
+        "falling_deg_per_mv": falling / millivolts,
+        "phase_deg_per_mv": max(rising, falling) / millivolts,
+        "time_fs_per_mv": 1e15 * max(rising, falling) / millivolts / (360.0 * freq),
+        "settle_drift_deg": abs(drift),
     }
 
 
 def swing(folder, freq):
     table = read_table(os.path.join(folder, "swing.txt"))
-    time = column(table, "time")
-    value = phasor(time, column(table, "vout"), freq, time[-1], int(round(4e-9 * freq)))
-    return {"output_mvppd": 2000 * abs(value)}
+    time, out = column(table, "time"), column(table, "vout")
+    stop, cycles = time[-1], int(round(4e-9 * freq))
+    value = phasor(time, out, freq, stop, cycles)
+    before = phasor(time, out, freq, stop - cycles / freq, cycles)
+    return {"output_mvppd": 2000 * abs(value), "settle_drift_pct": 100 * abs(abs(value) - abs(before)) / abs(value)}
 
 
 def main(argv):
@@ -494,6 +670,8 @@ def main(argv):
         figures = swing(folder, freq)
     elif bench == "limiting":
         figures = limiting(folder, freq)
+    elif bench == "ripple":
+        figures = ripple(folder, freq)
     elif bench in ("codes", "rotate", "codes_all"):
         if not 1.0 < vdd < 2.5:
             raise MeasureError("SIGNOFF_VDD is not set")

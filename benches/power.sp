@@ -33,6 +33,11 @@ tran 20p 24n
 let stop = 20n + 4/freq_hz
 meas tran supply_a avg vdd#branch from=20n to=$&stop
 let active_mw = -1000*supply*supply_a
-print active_mw
+
+* the same cycles count before the measured ones, to show the current has settled
+let before = 20n - 4/freq_hz
+meas tran before_a avg vdd#branch from=$&before to=20n
+let settle_drift_pct = 100*abs(supply_a - before_a)/abs(supply_a)
+print active_mw settle_drift_pct
 .endc
 .end

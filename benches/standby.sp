@@ -38,6 +38,11 @@ save vdd#branch
 tran 20p 60n
 meas tran supply_a avg vdd#branch from=10n to=60n
 let supply_ua = -1e6*supply_a
-print supply_ua
+
+* two control cycles against the two before them, to show the current has settled
+meas tran early_a avg vdd#branch from=20n to=40n
+meas tran late_a avg vdd#branch from=40n to=60n
+let settle_drift_ua = 1e6*abs(late_a - early_a)
+print supply_ua settle_drift_ua
 .endc
 .end

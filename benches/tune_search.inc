@@ -6,21 +6,33 @@ if mismatch_run > 0.5
   alterparam MC_MM_SWITCH = 0
   reset
 end
-let best_word = 0
-let best_error = 1e9
-let word = 0
-while word < 16
-  let set_word = word
+
+* bisection on |Q/I|, which falls as the word rises
+* Words -1 and 16 stand for ratios above and below one, so a ratio on the same side of one at
+* every word still ends on word 0 or 15. The two bracketing words are compared as a full sweep would.
+let low_word = -1
+let high_word = 16
+let low_error = 1e9
+let high_error = 1e9
+while high_word - low_word > 1
+  let set_word = floor((low_word + high_word)/2)
 .include tune_sources.inc
   ac lin 1 $&freq_hz $&freq_hz
   let ratio = mag(v($tune_q_p) - v($tune_q_n))/mag(v($tune_i_p) - v($tune_i_n))
-  let error = abs(ln(ratio))
-  if error < best_error
-    let best_error = error
-    let best_word = word
+  if ratio >= 1
+    let low_word = set_word
+    let low_error = abs(ln(ratio))
+  else
+    let high_word = set_word
+    let high_error = abs(ln(ratio))
   end
   destroy all
-  let word = word + 1
+end
+let best_word = low_word
+let best_error = low_error
+if high_error < low_error
+  let best_word = high_word
+  let best_error = high_error
 end
 let set_word = best_word
 .include tune_word.inc

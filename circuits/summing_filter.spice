@@ -37,13 +37,16 @@ xr_load1_p vdd gain1_p vss sky130_fd_pr__res_high_po w=1.41 l=8.1
 xr_load1_n vdd gain1_n vss sky130_fd_pr__res_high_po w=1.41 l=8.1
 
 * coupling
-* about 1.2 ns with the bias resistors, so a sign change settles within a code segment
+* The cap keeps the last code's ripple, so every code step leaves an offset that decays with
+* this time constant, about 1.4 ns at ss and 100 C. With 6 kohm bias resistors it was 2.4 ns,
+* and code (1, 0) still moved 1.9 deg at the end of an 18 ns segment. The 2 kohm load the
+* first stage more and cost about a tenth of the swing.
 xc_couple_p gain1_p couple_p sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
 xc_couple_n gain1_n couple_n sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
-* 6 kohm to a level halfway between vdd and the first stage's common mode, which
+* 2 kohm to a level halfway between vdd and the first stage's common mode, which
 * leaves the second stage's tail about 0.4 V at ss
-xr_bias_p level couple_p vss sky130_fd_pr__res_high_po w=0.35 l=5.8
-xr_bias_n level couple_n vss sky130_fd_pr__res_high_po w=0.35 l=5.8
+xr_bias_p level couple_p vss sky130_fd_pr__res_high_po w=0.35 l=1.95
+xr_bias_n level couple_n vss sky130_fd_pr__res_high_po w=0.35 l=1.95
 xr_level_p gain1_p level vss sky130_fd_pr__res_high_po w=0.35 l=21
 xr_level_n gain1_n level vss sky130_fd_pr__res_high_po w=0.35 l=21
 xr_raise vdd level vss sky130_fd_pr__res_high_po w=0.35 l=10.2

@@ -1,4 +1,4 @@
-"""python3 -m model bench | agreement | errors BLOCKS --corner NAME [--word W] [--code C ...]"""
+"""python3 -m model bench | agreement | errors BLOCKS --corner NAME [--word W] [--code C ...] | table [...]"""
 
 import argparse
 import csv
@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from . import blocks, corners, equations, noise
+from . import table as phase_table
 from .errors import ModelError
 from .rotator import Rotator
 
@@ -60,6 +61,8 @@ def bench():
     fundamental, fundamental_code = worst(table, "fundamental_deg")
     edge, edge_code = worst(table, "edge_deg")
     amplitude, _ = worst(table, "amplitude_db")
+    linearity = phase_table.edge_linearity({code: (row["rising_deg"], row["falling_deg"])
+                                            for code, row in table.items()})
     check = rotator.errors([equations.code_of((0, 15))], word)[equations.code_of((0, 15))]
     measured = blocks.unpack(parameters["output_q"])[0] / blocks.unpack(parameters["output_i"])[0]
     jitter = noise.estimate(run["folder"], run["header"], run["netlist"], parameters, word, run["temp"])
@@ -73,6 +76,10 @@ def bench():
         "worst_edge_code": edge_code,
         "amplitude_error_db": amplitude,
         "word": word,
+        "settle_drift_deg": parameters["settle_drift_deg"],
+        "table_dnl_lsb": linearity["dnl_lsb"],
+        "table_inl_lsb": linearity["inl_lsb"],
+        "table_monotonic": int(linearity["monotonic"]),
         # the model's filter and buffer against the transistors' for code (0, 15)
         "chain_check_deg": check["fundamental_deg"] - equations.wrap_deg(math.degrees(np.angle(measured)) - 90.0),
         **jitter,
@@ -99,6 +106,38 @@ def errors(arguments):
               f"{row['falling_deg']:.4f} {row['amplitude_db']:.4f}")
 
 
+def print_table(arguments):
+    codes = phase_table.phase_table()
+    errors = None
+    if arguments.blocks:
+        if not arguments.corner:
+            raise ModelError("a block-run file needs --corner")
+        corners.check(arguments.corner)
+        parameters = blocks.load(arguments.blocks)
+        if parameters["corner"] != arguments.corner:
+            raise ModelError(f"{arguments.blocks} holds corner {parameters['corner']}, not {arguments.corner}")
+        word = parameters["word"] if arguments.word is None else arguments.word
+        rows = Rotator(parameters).errors(codes, word)
+        errors = {code: (row["rising_deg"], row["falling_deg"]) for code, row in rows.items()}
+    elif arguments.record:
+        errors = phase_table.read_record(arguments.record)
+    if errors:
+        linearity = phase_table.edge_linearity(errors, codes)
+    else:
+        linearity = phase_table.linearity([equations.code_angle_deg(equations.code_weights(code)) for code in codes])
+    lsb = 360.0 / len(codes)
+    print("entry target_deg code i q angle_deg" + (" rising_deg falling_deg" if errors else ""))
+    for entry, code in enumerate(codes):
+        i, q = equations.code_weights(code)
+        line = f"{entry} {entry * lsb:.3f} {code} {i} {q} {equations.code_angle_deg((i, q)):.3f}"
+        if errors:
+            line += f" {errors[code][0]:.4f} {errors[code][1]:.4f}"
+        print(line)
+    print(f"table_dnl_lsb = {linearity['dnl_lsb']:.6g}")
+    print(f"table_inl_lsb = {linearity['inl_lsb']:.6g}")
+    print(f"table_monotonic = {int(linearity['monotonic'])}")
+
+
 def integer(text):
     try:
         return int(text, 0)
@@ -116,12 +155,20 @@ def main(argv):
     table.add_argument("--corner", required=True)
     table.add_argument("--word", type=integer)
     table.add_argument("--code", type=integer, action="append", help="10-bit code, repeatable")
+    phases = commands.add_parser("table", help="table of 64 phases from the ring codes, ideal, from the model or from a record")
+    source = phases.add_mutually_exclusive_group()
+    source.add_argument("--blocks", help="blocks.json written by the model bench")
+    source.add_argument("--record", help="every-code record on transistors (make codes-all)")
+    phases.add_argument("--corner")
+    phases.add_argument("--word", type=integer)
     arguments = parser.parse_args(argv)
     if arguments.command == "bench":
         bench()
     elif arguments.command == "agreement":
         from .agreement import agreement
         agreement(environment())
+    elif arguments.command == "table":
+        print_table(arguments)
     else:
         errors(arguments)
 

@@ -50,6 +50,10 @@ def agreement(run):
         raise ModelError("the codes testbench printed no single tune_word")
     word = int(round(float(match[0])))
     transistors = transistor_errors(folder, run["freq"], run["vdd"])
+    table = measure.read_table(os.path.join(folder, "codes.txt"))
+    threshold = run["vdd"] / 2
+    drift = measure.worst_drift(measure.code_drifts(table, "vout", run["freq"], threshold),
+                                measure.reference_return(table, "vout", run["freq"], threshold))
     if len(transistors) < 16:
         raise ModelError(f"the codes testbench measured {len(transistors)} codes, at least 16 expected")
     parameters = blocks.characterize(folder, run["header"], run["netlist"], run["freq"], run["corner"], word)
@@ -63,6 +67,7 @@ def agreement(run):
         "edge_difference_deg": edge,
         "worst_code": equations.code_of(code),
         "word": word,
+        "settle_drift_deg": drift,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -80,6 +80,13 @@ def macro(folder, header, netlist, freq, word):
     stop = stops["i"]
     result["polyphase_i_at_word"] = pack(measure.phasor(time, measure.column(table, "poly_i"), freq, stop, CYCLES))
     result["polyphase_q_at_word"] = pack(measure.phasor(time, measure.column(table, "poly_q"), freq, stop, CYCLES))
+    # the segments hold 6 ns and four cycles, so two cycles are compared with the two before
+    drifts = []
+    for code, stop_at in stops.items():
+        names = ("amp_i", "amp_q") if code == "none" else ("amp_i", "amp_q", "modulator")
+        for name in names:
+            drifts.append(measure.phase_drift(time, measure.column(table, name), freq, stop_at, CYCLES // 2))
+    result["settle_drift_deg"] = abs(measure.worst(drifts))
     window = (time > stop - CYCLES / freq) & (time <= stop)
     single = measure.column(table, "amp_ip")[window]
     result["amplifier_high"] = float(np.max(single))

@@ -4,7 +4,7 @@ module wake_sequencer_reset_tb;
 
   localparam real Period = 10.0;
   localparam real Settle = 0.02;
-  localparam int ReadyEdge = 17;
+  localparam int ReadyEdge = 14;
 
   // Two copies start with every flop unknown, since a reset that has
   // once cleared the chain can't be tried again from unknown flops.

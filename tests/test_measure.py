@@ -41,8 +41,9 @@ def code_waveforms(codes, segment, errors, vdd=1.8, freq=FREQ, amplitude=0.2):
     return columns
 
 
-EIGHTEEN = [(15, 0), (13, 8), (8, 13), (0, 15), (-8, 13), (-13, 8), (-15, 0), (-13, -8),
-            (-8, -13), (0, -15), (8, -13), (13, -8), (1, 0), (0, 1), (15, 15), (-15, -15), (1, 1), (-1, -1)]
+# eighteen codes and the return to the reference that closes the run
+DECK = [(15, 0), (13, 8), (8, 13), (0, 15), (-8, 13), (-13, 8), (-15, 0), (-13, -8),
+        (-8, -13), (0, -15), (8, -13), (13, -8), (1, 0), (0, 1), (15, 15), (-15, -15), (1, 1), (-1, -1), (15, 0)]
 
 
 def test_phasor_known_amplitude_and_phase():
@@ -87,7 +88,7 @@ def test_code_weights_sign_and_bit_order():
 
 
 def test_codes_bench_finds_the_planted_error(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(13, 8): 2.5, (1, 0): -1.5}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK, 10e-9, {(13, 8): 2.5, (1, 0): -1.5}))
     figures = measure.codes(str(tmp_path), FREQ, 1.8)
     assert abs(figures["phase_error_deg"] - 2.5) < 0.2
     assert abs(figures["code_13_8_deg"] - 2.5) < 0.2
@@ -96,12 +97,12 @@ def test_codes_bench_finds_the_planted_error(tmp_path):
 
 
 def test_codes_bench_larger_error_of_other_sign_wins(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(13, 8): 2.5, (1, 0): -3.5}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK, 10e-9, {(13, 8): 2.5, (1, 0): -3.5}))
     assert abs(measure.codes(str(tmp_path), FREQ, 1.8)["phase_error_deg"] - 3.5) < 0.2
 
 
 def test_codes_bench_needs_every_code(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN[:10], 10e-9, {}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK[:10], 10e-9, {}))
     with pytest.raises(measure.MeasureError):
         measure.codes(str(tmp_path), FREQ, 1.8)
 
@@ -222,19 +223,19 @@ def test_edge_phases_need_edges():
 
 
 def test_codes_bench_reports_edge_error(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(8, 13): -2.0}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK, 10e-9, {(8, 13): -2.0}))
     figures = measure.codes(str(tmp_path), FREQ, 1.8)
     assert abs(figures["edge_error_deg"] - 2.0) < 0.3
 
 
 def test_codes_bench_splits_ring_and_small_edges_both_orders(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(8, 13): -2.5, (0, 1): 3.0}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK, 10e-9, {(8, 13): -2.5, (0, 1): 3.0}))
     figures = measure.codes(str(tmp_path), FREQ, 1.8)
     assert abs(figures["ring_edge_error_deg"] - 2.5) < 0.3
     assert abs(figures["small_edge_error_deg"] - 3.0) < 0.3
     assert abs(figures["edge_error_deg"] - 3.0) < 0.3
     assert abs(figures["edge_8_13_deg"] + 2.5) < 0.3
-    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(-13, -8): 3.5, (1, 1): -1.5}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK, 10e-9, {(-13, -8): 3.5, (1, 1): -1.5}))
     figures = measure.codes(str(tmp_path), FREQ, 1.8)
     assert abs(figures["ring_edge_error_deg"] - 3.5) < 0.3
     assert abs(figures["small_edge_error_deg"] - 1.5) < 0.3
@@ -242,7 +243,7 @@ def test_codes_bench_splits_ring_and_small_edges_both_orders(tmp_path):
 
 
 def test_codes_bench_ring_excludes_full_scale_diagonal(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN, 10e-9, {(15, 15): 3.0}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK, 10e-9, {(15, 15): 3.0}))
     figures = measure.codes(str(tmp_path), FREQ, 1.8)
     assert figures["ring_edge_error_deg"] < 0.3
     assert figures["small_edge_error_deg"] < 0.3
@@ -250,7 +251,7 @@ def test_codes_bench_ring_excludes_full_scale_diagonal(tmp_path):
 
 
 def test_codes_bench_small_code_without_edges_counts_half_a_turn(tmp_path):
-    columns = code_waveforms(EIGHTEEN, 10e-9, {})
+    columns = code_waveforms(DECK, 10e-9, {})
     time = columns["time"]
     held = (time >= 12 * 10e-9) & (time < 13 * 10e-9)
     columns["vout"] = np.where(held, 0.05, columns["vout"])
@@ -261,7 +262,7 @@ def test_codes_bench_small_code_without_edges_counts_half_a_turn(tmp_path):
 
 
 def test_codes_bench_reference_without_edges_fails(tmp_path):
-    columns = code_waveforms(EIGHTEEN, 10e-9, {})
+    columns = code_waveforms(DECK, 10e-9, {})
     columns["vout"] = np.where(columns["time"] < 10e-9, 0.05, columns["vout"])
     write_table(tmp_path / "codes.txt", columns)
     with pytest.raises(measure.MeasureError):
@@ -269,19 +270,19 @@ def test_codes_bench_reference_without_edges_fails(tmp_path):
 
 
 def test_codes_bench_needs_the_small_codes(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(EIGHTEEN[:16] + [(2, 2), (-2, -2)], 10e-9, {}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK[:16] + [(2, 2), (-2, -2), (15, 0)], 10e-9, {}))
     with pytest.raises(measure.MeasureError):
         measure.codes(str(tmp_path), FREQ, 1.8)
 
 
 def test_codes_bench_compression_sign(tmp_path):
     for factor, expected in ((0.95, 5.0), (1.03, -3.0)):
-        columns = code_waveforms(EIGHTEEN, 10e-9, {})
+        columns = code_waveforms(DECK, 10e-9, {})
         time = columns["time"]
-        index = np.minimum((time // 10e-9).astype(int), len(EIGHTEEN) - 1)
-        radius = np.array([math.hypot(*EIGHTEEN[k]) for k in index])
+        index = np.minimum((time // 10e-9).astype(int), len(DECK) - 1)
+        radius = np.array([math.hypot(*DECK[k]) for k in index])
         columns["vmod"] = columns["vout"] * radius
-        scale = np.where(index == EIGHTEEN.index((15, 15)), factor, 1.0)
+        scale = np.where(index == DECK.index((15, 15)), factor, 1.0)
         columns["vfilter"] = columns["vout"] * radius * np.sqrt(scale)
         columns["vout"] = columns["vout"] * radius * scale
         write_table(tmp_path / "codes.txt", columns)
@@ -292,12 +293,13 @@ def test_codes_bench_compression_sign(tmp_path):
 
 def test_code_settling_of_a_decaying_phase_error(tmp_path):
     # the code after (13, 8) starts 10 deg off and decays with 2 ns, within 1 deg after 2 ns * ln 10
-    columns = code_waveforms(EIGHTEEN, 12e-9, {})
+    # 16 ns segments, so the value each code settles to has itself settled
+    columns = code_waveforms(DECK, 16e-9, {})
     time = columns["time"]
-    start = 2 * 12e-9
-    error = np.where((time >= start) & (time < start + 12e-9), 10.0 * np.exp(-(time - start) / 2e-9), 0.0)
-    phase = np.radians(np.array([measure.code_angle_deg(EIGHTEEN[k])
-                                 for k in np.minimum((time // 12e-9).astype(int), len(EIGHTEEN) - 1)]) + error)
+    start = 2 * 16e-9
+    error = np.where((time >= start) & (time < start + 16e-9), 10.0 * np.exp(-(time - start) / 2e-9), 0.0)
+    phase = np.radians(np.array([measure.code_angle_deg(DECK[k])
+                                 for k in np.minimum((time // 16e-9).astype(int), len(DECK) - 1)]) + error)
     columns["vout"] = 0.2 * np.cos(2 * np.pi * FREQ * time + phase + 0.7)
     write_table(tmp_path / "codes.txt", columns)
     figures = measure.codes(str(tmp_path), FREQ, 1.8)
@@ -308,15 +310,15 @@ def test_code_settling_of_a_decaying_phase_error(tmp_path):
 def test_ring_settling_leaves_out_steps_into_small_codes(tmp_path):
     # (1, 0) starts 10 deg off and decays with 2 ns, a ring code 10 deg off with 1 ns
     for slow, fast in (((1, 0), (8, 13)), ((8, 13), (1, 0))):
-        columns = code_waveforms(EIGHTEEN, 12e-9, {})
+        columns = code_waveforms(DECK, 16e-9, {})
         time = columns["time"]
-        index = np.minimum((time // 12e-9).astype(int), len(EIGHTEEN) - 1)
+        index = np.minimum((time // 16e-9).astype(int), len(DECK) - 1)
         error = np.zeros_like(time)
         for weights, tau in ((slow, 2e-9), (fast, 1e-9)):
-            start = EIGHTEEN.index(weights) * 12e-9
-            held = (time >= start) & (time < start + 12e-9)
+            start = DECK.index(weights) * 16e-9
+            held = (time >= start) & (time < start + 16e-9)
             error = np.where(held, 10.0 * np.exp(-(time - start) / tau), error)
-        angle = np.array([measure.code_angle_deg(EIGHTEEN[k]) for k in index])
+        angle = np.array([measure.code_angle_deg(DECK[k]) for k in index])
         columns["vout"] = 0.2 * np.cos(2 * np.pi * FREQ * time + np.radians(angle + error) + 0.7)
         write_table(tmp_path / "codes.txt", columns)
         figures = measure.codes(str(tmp_path), FREQ, 1.8)
