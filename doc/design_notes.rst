@@ -90,6 +90,22 @@ Edges of the output miss the code angle
    axes, with three poles on the tuning word and AC-coupled gain (summing filter below). It gives 1.7
    to 2.8 degrees at every locked corner and frequency (codes testbench, schematic).
 
+Start-up step in the I amplifier
+   With the clock switched on at once on a chain biased from its DC operating point, the filters'
+   delay puts a step into the I path that the I amplifier takes tens of ns to shed. A 200 mVppd sine
+   at ss_cold gave 1.66 dB of I/Q amplitude at the frontend testbench's 16 ns stop and 0.006 dB at
+   64 ns, and the 400 mVppd sine read -54 deg of quadrature at ss_hot, 1.4 GHz. A square clock also
+   showed an undershoot of about 8 ns at tt, which left the quadrature moving 0.39 deg between its
+   last two groups of four cycles at tt and 0.93 deg at ss_hot, 1.4 GHz. A 2 kohm receiver gate
+   return instead of 10 kohm left the square's tail as it was and made the sine's start worse
+   (-2.0 deg and 2.5 dB at 16 ns, ss_cold). The slow modes sit in the drawn amplifiers, so the
+   frontend testbench instead starts its clock softly after the word search, its swing growing as
+   1 - exp(-t/2 ns), and reads every waveform at 24 ns. Over the 400 mVppd square, the 200 mVppd
+   sine and the 800 mVppd square the quadrature then moves at most 0.045 deg and the amplitude
+   0.018 dB over the four cycles before those read, at every corner and frequency. The wake-up in
+   the rotate testbench, where the clock runs before ``pd`` is released, keeps its abrupt start.
+   quadrature_band's worst reading at ss_hot, 1.4 GHz fell from 1.85 to 1.50 deg once settled.
+
 Modulator and buffer
 --------------------
 
@@ -186,6 +202,15 @@ Negative codes lag
    (0, -15) at -0.303 deg), and the worst fundamental error of the ring codes fell from 0.85 to
    0.30 deg (same testbench).
 
+Code steps slower than their segments
+   The summing filter's coupling capacitor keeps the previous code's ripple, so every code step
+   leaves an offset that decays with the coupling's time constant, 2.4 to 2.5 ns at ss and 100 C
+   with 6 kohm bias resistors. After a large code, (1, 0) still moved 2.25 deg over its last four
+   cycles at ss_hot, 1.0 GHz, and code step settling, taken against each segment's own end, could
+   not see it. The bias resistors are 2 kohm, about 1.4 ns at ss and 100 C. Swing at ss_cold,
+   1.4 GHz fell from 533.8 to 482.4 mVppd at 100 C and from 700 to 631 mVppd at 0 C, and active
+   power stayed at 28.18 mW (``signoff sim`` of swing and power while building).
+
 Bias
 ----
 
@@ -249,6 +274,36 @@ Slow enable edges
 Derate command refused
    ``set_timing_derate -early 0.95 -late 1.05`` stops OpenSTA with STA-0110, so the early and late
    derates are given in two commands.
+
+ready after the wake-up limit
+   With ``ready`` nine cycles after ``en_back`` (stage 16), it rose 157.5 to 164.5 ns after the
+   release of ``pd`` at ss_hot, past the 150 ns allowed for the wake-up, while the output had
+   settled by 92.75 ns. ``ready`` is now stage 13 of a 14-stage chain. A transistor sweep of the
+   sequencer netlist alone (tt and ss_hot, twelve release phases) showed the first flop counting
+   the runt edge of a release 0.1 ns after a rising edge (ready at 130.4 ns) and losing only a
+   pulse of about 0.15 ns (135.7 ns). The testbench's reference model accepts either count, and a
+   case that forces the first gated edge away at each of ten release phases sees ``ready`` at
+   144.9 ns at the latest. With one more stage five phases missed, at 150.9 to 154.9 ns.
+
+Co-simulation restarted by every analysis
+   The rotate testbench runs the sequencer's RTL in Icarus through d_cosim. ivlng runs one Icarus
+   simulation per process, while d_cosim sets up its model again at every analysis, so after the
+   word search's ac analyses the transient stopped with "mismatched XSPICE/co-simulator input
+   counts: 2/0". A small bridge library (benches/sequencer_bridge.c) reports the ports and stays
+   idle until the model's vvp file exists, and the deck compiles that file just before the
+   transient. The enables then pass through kit or2 cells simulated as transistors, whose second
+   input switches the macro on for the search, so the search copy of the front end is gone.
+   rotate fell from about 420 to 107 CPU seconds at tt, 1.0 GHz.
+
+Logic model never reset
+   Its outputs went unknown once ``en_bias`` rose, because the testbench's ``pd`` at time zero came
+   before Icarus armed the flops. The wrapper's latch on ``pd`` starts unknown, which gives the
+   chain a reset edge at time zero. The same latch holds a release made while ``ctl_clk`` is high
+   until the clock falls, so rotate shows the latest ``ready``.
+
+Forced clock refused
+   Icarus refused ``force`` on ``gated_clk``, a variable driven by a cell's output port. The
+   testbench forces the cell's own output, ``clock_gate.X``.
 
 Layout
 ------
@@ -366,6 +421,40 @@ Mismatch dropped after the word search
    mismatch run from a nominal one was a ``.csparam`` of MC_MM_SWITCH, which the reset after the
    search re-evaluated to zero, so every sample ran nominal and signoff reported twenty equal samples.
    The flag is copied to a vector before the first reset.
+
+Readings taken before settling
+   The codes testbench measured its reference (15, 0) 38 ns after start-up and referred every code
+   to it. At ss_hot, 1.4 GHz the reference's edges still moved 0.90 deg between the last two groups
+   of four cycles, and every edge error of that corner leaned one way. Each code now holds 8.5 ns
+   and eight cycles, of which the first four show the drift of the four read. The reference is held
+   through 60 ns of start-up, since the front end's edges were still 0.13 deg from final at 49 ns
+   and 0.018 deg at 69 ns with a constant code at ss_hot, 1.4 GHz, and it returns at the end of the
+   run. Codes run from large to small once and the return follows (13, -8), because a step from a
+   large code to a small one leaves an offset about 15 times the small code's amplitude. Those two
+   steps get 3 ns more. Edge errors fell by 0.25 to 0.8 deg at the slow corners and the
+   fundamental moved by at most 0.06 deg (runs of the codes testbench at tt, ss_hot and ss_cold
+   before and after).
+
+Step settling against an unsettled mismatch sample
+   The step settling measurement refuses a final value that moved more than a quarter of its
+   band over the four cycles before it. With mismatch at ss_hot, 1.4 GHz, (1, 0) moved 0.293 deg
+   and (-1, -1) 0.275 deg there, since the modulator's offset changes with the code, passes the
+   first gain stage and leaves through the coupling, and two of five samples stopped. The limit is
+   half the band.
+
+Latch left floating in the shortened frontend deck
+   Ending the frontend deck at the modulator left the lane latch of the common bench environment
+   with floating clock inputs, and every operating point fell back to a transient one, which moved
+   the search's residue from 0.351 to 0.364 dB. Two DC sources hold the latch in track.
+
+Soft start cancels the search
+   The soft-start source subtracts the clock's swing times a decaying envelope, which is whole at
+   time zero, where an ac analysis sits, so it cancelled the search's stimulus. It is switched on
+   after the word search, with one reset that keeps each mismatch sample.
+
+Supply vector named like a parameter
+   The ripple testbench's ``wrdata`` stopped with "Option 'singlescale' not possible", because its
+   supply vector was named like the search's ``supply`` parameter, a vector of one point.
 
 Model
 -----

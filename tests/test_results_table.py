@@ -52,6 +52,9 @@ def test_drawn_cells_mark_transistor_rows_as_partly_extracted():
     power = next(line for line in lines if line.startswith("| active_power"))
     assert power.endswith("| extracted front end, schematic rest |")
     assert results_table.origin_of("code_phase_model", NOTES, ["polyphase_filter"]) == "model"
+    assert results_table.origin_of("jitter_estimate", NOTES, ["polyphase_filter"], "model.jitter_fs") == "model"
+    assert results_table.origin_of("wake_up", NOTES, ["polyphase_filter"], "rotate.wake_ns") == \
+        "extracted front end, schematic rest, sequencer RTL in Icarus"
     assert results_table.origin_of("swing", [], ["polyphase_filter"]) == "extracted"
     assert results_table.origin_of("sequencer_hold", NOTES, [], "sequencer_flow.hold_slack_ns") == "routed sequencer"
     assert results_table.origin_of("sequencer_checks", NOTES, [], "sequencer.failures") == "RTL in Icarus"

@@ -54,7 +54,7 @@ def drawn_cells(path):
 
 
 def origin_of(row_name, notes, drawn=(), figure=""):
-    if row_name.endswith("_model") or row_name == "jitter_estimate":
+    if row_name.endswith("_model") or figure.startswith("model."):
         return "model"
     if figure.startswith("agreement."):
         return "model against extracted front end, schematic rest" if drawn else "model against schematic"
@@ -63,8 +63,11 @@ def origin_of(row_name, notes, drawn=(), figure=""):
     if figure.startswith("sequencer_flow."):
         return "routed sequencer"
     if not any("with no layout extracted" in note for note in notes):
-        return "extracted"
-    return "extracted front end, schematic rest" if drawn else "schematic"
+        origin = "extracted"
+    else:
+        origin = "extracted front end, schematic rest" if drawn else "schematic"
+    # the rotate testbench runs the sequencer's RTL behind kit output cells
+    return f"{origin}, sequencer RTL in Icarus" if figure.startswith("rotate.") else origin
 
 
 def table(report, rows, pending, name="phase_rotator", drawn=()):
