@@ -31,7 +31,7 @@ $(SEQUENCER): build/rtl/wake_sequencer.json tools/netlist_to_spice.py $(VENV)/re
 
 main: all
 	@echo "main: the rotate testbench at tt and 1.0 GHz, the whole macro woken by its sequencer and"
-	@echo "main: stepped through eight codes; about 9 minutes on one core"
+	@echo "main: stepped through eight codes; about 2 minutes on one core"
 	$(WITH_VENV) signoff sim signoff/phase_rotator.toml rotate --corner tt --at freq=1e9 --samples 0 -j 1 --out build/main
 	@echo "main: waveforms (out_p - out_n, pd, ready, code) in build/main/spec/rotate/tt_freq_1000000000.0/rotate.txt"
 

@@ -6,7 +6,8 @@ code on SKY130 at 1.62 to 1.98 V and 0 to 100 C. The harmonic filter, the polyph
 their eight tuning banks, both limiting amplifiers and their shared bias are drawn, and every
 figure below is simulated with those blocks extracted (capacitance only) and the rest as schematics
 with estimated wire loads, from ``signoff run signoff/phase_rotator.toml`` in the clean-clone run of
-``.ci/run`` on commit e95c087 (SIGNOFF PASS), unless another run is named.
+``.ci/run`` on commit d6da7ad (SIGNOFF PASS), unless another run is named. The rotate testbench runs
+the sequencer's RTL in Icarus behind kit output cells simulated as transistors.
 
 Pins
 ----
@@ -134,10 +135,14 @@ Code
 
    Codes of equal angle and different radius, such as (+1, +0) and (+15, +0), have the same nominal
    phase at different amplitudes. After a 30 degree step between two codes of the ring (radius 13
-   to 15.3) the output's edges settle to within 1 degree of their final phase in at most 7.1 ns. Any
-   code step settles in at most 13.0 ns (codes testbench, every corner and frequency of the sign-off
-   run), and a step into one of the smallest codes, (1, 0), (0, 1), (1, 1) and (-1, -1), can leave
-   one to four clock periods without a zero crossing while the coupling settles.
+   to 15.3) the output's edges settle to within 1 degree of their final phase in at most 5.4 ns.
+   Every code step of the codes testbench settles in at most 7.3 ns, including a step from
+   (-15, -15) to (-1, -1) (codes testbench, every corner and frequency of the sign-off run). Both
+   figures are taken against a final phase that moved less than 0.5 deg over the four cycles before
+   it. A step from a large code into one of the smallest codes, (1, 0), (0, 1), (1, 1) and
+   (-1, -1), leaves an offset about 15 times the small code's amplitude, which decays with the
+   summing filter's coupling (about 1.4 ns at ss and 100 C) and can leave a few clock periods
+   without a zero crossing.
 
 Wake-up
    ``pd`` resets the sequencer at once and gates ``ctl_clk`` off. After its release three
@@ -155,12 +160,15 @@ Wake-up
       * - en_back
         - en_front + 2 cycles
       * - ready
-        - en_back + 9 cycles (160.1 to 160.6 ns in the rotate testbench)
+        - en_back + 6 cycles (at most 141 ns)
 
-   The enable times were simulated on the sequencer's gate netlist at tt with the release placed
-   before and after a control edge. The output's fundamental is within 5 degrees and 1 dB of its
-   final value, and its rising and falling edges within 5 degrees of theirs, 86.25 to 88.75 ns after
-   the release (rotate testbench, five corners).
+   A release of ``pd`` while ``ctl_clk`` is high gives a runt first edge on the gated clock, which
+   the first flop may count or lose. Counting either way, ``ready`` rises 125 to 141 ns after the
+   release. The rotate testbench releases ``pd`` 0.1 ns after a rising edge of ``ctl_clk`` and loses
+   the runt edge, the case of the latest ``ready``, which then rises 140.3 ns after the release at
+   every corner. The output's fundamental is within 5 degrees and 1 dB of its final value, and its
+   rising and falling edges within 5 degrees of theirs, 96.5 to 98.5 ns after the release, so
+   ``ready`` comes 41.8 to 43.8 ns after the output has settled (rotate testbench, five corners).
 
 Performance
 -----------
@@ -181,49 +189,49 @@ layout.
      - From
    * - quadrature
      - min -4.0 max 4.0 deg
-     - -2.702 deg
+     - -2.635 deg
      - ff_cold 1 GHz, 3sigma of 20 samples
      - met
      - extracted front end, schematic rest
    * - amplitude
      - min -0.5 max 0.5 dB
-     - -0.2867 dB
+     - -0.2852 dB
      - ff_cold 1 GHz, 3sigma of 20 samples
      - met
      - extracted front end, schematic rest
    * - quadrature_band
      - min -3.0 max 3.0 deg
-     - 1.853 deg
+     - 1.495 deg
      - ss_hot 1.4 GHz
      - met (stretch)
      - extracted front end, schematic rest
    * - code_phase
      - max 4.0 deg
-     - 2.93 deg
+     - 2.987 deg
      - ss_hot 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - code_phase_model
      - max 4.0 deg
-     - 2.888 deg
+     - 2.702 deg
      - ss_hot 1.4 GHz
      - met
      - model
    * - model_agreement
      - max 2.0 deg
-     - 1.078 deg
+     - 1.027 deg
      - ff_rc_low_hot 1 GHz
      - met
      - model against extracted front end, schematic rest
    * - jitter_estimate
      - none
-     - 3155 fs
+     - 3168 fs
      - tt 1 GHz
      - measured, no limit (stretch)
      - model
    * - swing
      - min 300 mVppd
-     - 533.8 mVppd
+     - 482.4 mVppd
      - ss_cold 1.4 GHz 100 C
      - met
      - extracted front end, schematic rest
@@ -235,28 +243,28 @@ layout.
      - extracted front end, schematic rest
    * - standby_current
      - max 2 uA
-     - 0.00502 uA
+     - 0.004936 uA
      - tt
      - met
      - extracted front end, schematic rest
    * - wake_up
      - max 150 ns
-     - 88.75 ns
+     - 98.5 ns
      - ss_hot 1 GHz
      - met
-     - extracted front end, schematic rest
+     - extracted front end, schematic rest, sequencer RTL in Icarus
    * - function_typical
      - max 4.0 deg
-     - 0.375 deg
+     - 0.2834 deg
      - tt 1 GHz
      - met
-     - extracted front end, schematic rest
+     - extracted front end, schematic rest, sequencer RTL in Icarus
    * - function
      - max 4.0 deg
-     - 1.035 deg
+     - 1.003 deg
      - ff_cold 1 GHz
      - met
-     - extracted front end, schematic rest
+     - extracted front end, schematic rest, sequencer RTL in Icarus
    * - sequencer_checks
      - max 0
      - 0
@@ -277,22 +285,34 @@ layout.
      - routed sequencer
    * - sequencer_setup
      - min 0 ns
-     - 2.029 ns
+     - 2.187 ns
      - tt
      - met
      - routed sequencer
    * - sequencer_hold
      - min 0 ns
-     - 0.1406 ns
+     - 0.1358 ns
      - tt
      - met
      - routed sequencer
    * - ready_after_settled
      - max 0 ns
-     - -71.76 ns
-     - ss_hot 1 GHz
+     - -41.77 ns
+     - ff_rc_low_hot 1 GHz
      - met
-     - extracted front end, schematic rest
+     - extracted front end, schematic rest, sequencer RTL in Icarus
+   * - ready_time
+     - max 150 ns
+     - 140.3 ns
+     - ss_cold 1 GHz
+     - met
+     - extracted front end, schematic rest, sequencer RTL in Icarus
+   * - ready_margin
+     - max -10 ns
+     - -41.77 ns
+     - ff_rc_low_hot 1 GHz
+     - met
+     - extracted front end, schematic rest, sequencer RTL in Icarus
    * - residue_cut
      - max 0.333
      - 0.09215
@@ -307,19 +327,19 @@ layout.
      - extracted front end, schematic rest
    * - standby_current_crossed
      - max 2 uA
-     - 0.1193 uA
+     - 0.118 uA
      - ff_rc_low_hot
      - met
      - extracted front end, schematic rest
    * - code_edge_phase
      - max 4.0 deg
-     - 3.656 deg
+     - 2.874 deg
      - ss_hot 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - code_edge_phase_mismatch
      - max 4.0 deg
-     - 2.854 deg
+     - 2.905 deg
      - tt 1 GHz sample 7
      - met
      - extracted front end, schematic rest
@@ -328,6 +348,132 @@ layout.
      - 180 deg
      - tt 1 GHz sample 5
      - missed (stretch)
+     - extracted front end, schematic rest
+   * - code_phase_model_typical
+     - max 4.0 deg
+     - 1.756 deg
+     - tt 1 GHz
+     - met
+     - model
+   * - code_settled
+     - max 0.1 deg
+     - 0.07172 deg
+     - ss_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - code_edge_phase_mismatch_slow
+     - max 4.0 deg
+     - 2.823 deg
+     - ss_hot 1.4 GHz sample 3
+     - met
+     - extracted front end, schematic rest
+   * - code_edge_phase_small_mismatch_slow
+     - max 4.0 deg
+     - 180 deg
+     - ss_hot 1.4 GHz sample 5
+     - missed (stretch)
+     - extracted front end, schematic rest
+   * - rotate_settled
+     - max 0.1 deg
+     - 0.04243 deg
+     - ss_cold 1 GHz
+     - met
+     - extracted front end, schematic rest, sequencer RTL in Icarus
+   * - agreement_settled
+     - max 0.1 deg
+     - 0.04081 deg
+     - ss_hot 1 GHz
+     - met
+     - model against extracted front end, schematic rest
+   * - quadrature_settled
+     - max 0.1 deg
+     - 0.04461 deg
+     - ff_rc_low_hot 0.7 GHz
+     - met
+     - extracted front end, schematic rest
+   * - amplitude_settled
+     - max 0.025 dB
+     - 0.01719 dB
+     - ss_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - quadrature_settled_mismatch
+     - max 0.1 deg
+     - 0.05906 deg
+     - tt 1 GHz sample 5
+     - met
+     - extracted front end, schematic rest
+   * - amplitude_settled_mismatch
+     - max 0.025 dB
+     - 0.02029 dB
+     - ss_hot 1 GHz sample 11
+     - met
+     - extracted front end, schematic rest
+   * - swing_settled
+     - max 1.0 %
+     - 0.8641 %
+     - ss_cold 1.4 GHz 100 C
+     - met
+     - extracted front end, schematic rest
+   * - residue_settled
+     - max 0.01
+     - 0.00711
+     - ss_hot 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - residue_crossed_settled
+     - max 0.01
+     - 0.003839
+     - ff_rc_low_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - power_settled
+     - max 1.0 %
+     - 0.0001277 %
+     - tt 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - standby_settled
+     - max 0.2 uA
+     - 0.0001576 uA
+     - tt
+     - met
+     - extracted front end, schematic rest
+   * - model_settled
+     - max 0.1 deg
+     - 0.05177 deg
+     - ss_hot 0.7 GHz
+     - met
+     - model
+   * - phase_table_dnl
+     - none
+     - 0.3351 LSB
+     - tt 0.7 GHz
+     - measured, no limit (stretch)
+     - model
+   * - phase_table_inl
+     - none
+     - -0.3293 LSB
+     - tt 0.7 GHz
+     - measured, no limit (stretch)
+     - model
+   * - phase_table_monotonic
+     - none
+     - 1
+     - tt 0.7 GHz
+     - measured, no limit (stretch)
+     - model
+   * - supply_ripple
+     - none
+     - 0.08879 deg/mV
+     - tt 1 GHz
+     - measured, no limit (stretch)
+     - extracted front end, schematic rest
+   * - supply_ripple_settled
+     - max 0.1 deg
+     - 0.0002239 deg
+     - ss_hot 1 GHz
+     - met
      - extracted front end, schematic rest
 
 Other figures of the same run:
@@ -338,15 +484,17 @@ Other figures of the same run:
    * - Quantity
      - Range over the corners and frequencies, worst first
    * - Settling of any code step to within 1 deg of the final edge phase
-     - 12.99 ns at ss_hot, 1.0 GHz, down to 7.96 ns at ff_cold, 1.4 GHz
+     - 7.34 ns at ss_hot, 1.0 GHz, down to 5.25 ns at ss_cold, 1.0 GHz
    * - Settling of a 30 deg step between ring codes to within 1 deg
-     - 7.12 ns at ss_cold, 0.7 GHz, down to 5.11 ns at ff_cold, 1.4 GHz
+     - 5.35 ns at ss_hot, 0.7 GHz, down to 3.48 ns at tt, 1.4 GHz
    * - Compression from code (1, 1) to (15, 15), modulator to output
      - 9.3% at ss_cold, 1.0 GHz, down to none at ff_rc_low_hot
    * - Worst zero-crossing error of the 12 ring codes
      - 2.72 deg at ss_hot, 1.4 GHz, down to 1.17 deg at ff_rc_low_hot, 0.7 GHz
    * - ready after the release of pd
-     - 160.1 to 160.6 ns
+     - 140.3 ns
+   * - Output phase deviation per mV of supply ripple, code (+15, +0), 1.0 GHz
+     - 0.096 deg (266 fs) at ss_hot, 0.089 deg (247 fs) at tt
 
 .. image:: plots/code_edges.png
 
@@ -366,6 +514,21 @@ Output of the rotate testbench at tt and 1.0 GHz: release of ``pd``, settling of
 
 Quadrature error at the amplifier outputs against frequency, nominal devices, every corner
 (frontend testbench).
+
+Every figure above is read where its waveform has stopped moving. Each testbench prints how far
+its figure moved over the cycles before those it reads, and a row of the sign-off run holds it:
+0.1 deg for the code edges, the reference's return to itself at the end of the codes run, the
+quadrature and the model's block runs, 0.025 dB for the amplitude mismatch, 1% for swing and
+power, 0.01 for the residue and 0.2 uA for the power-down current. The frontend testbench reads the
+amplifier outputs with a 400 mVppd square, a 200 mVppd sine and an 800 mVppd square clock, the
+ends of the pin's range, each starting softly after the word search so that the reading is that of
+a running clock.
+
+Supply ripple
+   A 10 mV sine on vdd at an eighth of the clock frequency (125 MHz at 1.0 GHz) moves the edges of
+   code (+15, +0) by 0.089 deg per mV at tt and 0.096 deg per mV at ss_hot, the falling edge more
+   than the rising one (0.057 deg per mV at both corners), that is 247 and 266 fs per mV (ripple
+   testbench of the sign-off run, a stretch figure with no limit).
 
 The plots are written by tools/plots.py from the run folders of the sign-off run.
 
@@ -397,7 +560,7 @@ to 15, a code outside 10 bits or without an angle, and a missing or garbled bloc
 
 The model bench runs at every corner and frequency of the sign-off run. The table gives the worst
 error over the 1020 codes, edges and then fundamental, in degrees, at the word that the model
-chose by the testbenches' rule. The limit is 4 deg, and the worst is 2.89 deg at ss_hot,
+chose by the testbenches' rule. The limit is 4 deg, and the worst is 2.70 deg at ss_hot,
 1.4 GHz.
 
 .. list-table::
@@ -408,29 +571,29 @@ chose by the testbenches' rule. The limit is 4 deg, and the worst is 2.89 deg at
      - 1.0 GHz
      - 1.4 GHz
    * - tt
-     - 2.21 / 1.01 (word 2)
-     - 2.03 / 0.65 (word 6)
-     - 2.19 / 1.56 (word 10)
+     - 1.90 / 1.01 (word 2)
+     - 1.76 / 0.65 (word 6)
+     - 2.11 / 1.55 (word 10)
    * - ss_cold
-     - 2.05 / 0.60 (word 4)
-     - 2.12 / 0.99 (word 9)
-     - 2.57 / 1.93 (word 14)
+     - 1.70 / 0.59 (word 4)
+     - 1.91 / 0.98 (word 9)
+     - 2.40 / 1.93 (word 14)
    * - ss_hot
-     - 1.93 / 0.55 (word 5)
-     - 2.38 / 1.43 (word 9)
-     - 2.89 / 2.20 (word 15)
+     - 1.59 / 0.54 (word 5)
+     - 2.32 / 1.43 (word 9)
+     - 2.70 / 2.20 (word 15)
    * - ff_cold
-     - 2.12 / 1.41 (word 0)
-     - 2.05 / 1.07 (word 3)
-     - 1.97 / 0.71 (word 6)
+     - 2.33 / 1.41 (word 0)
+     - 1.77 / 1.07 (word 3)
+     - 1.83 / 0.70 (word 6)
    * - ff_rc_low_hot
-     - 1.63 / 1.21 (word 1)
-     - 1.55 / 0.53 (word 3)
-     - 1.29 / 0.94 (word 7)
+     - 2.02 / 1.21 (word 1)
+     - 1.45 / 0.53 (word 3)
+     - 1.28 / 0.94 (word 7)
 
 The agreement bench runs the codes testbench and the model at the same corner, word and frequency,
 and takes the largest difference over the 18 codes, fundamental and both edges. The difference is
-0.56 deg at tt, 0.72 deg at ss_cold, 0.89 deg at ss_hot, 0.46 deg at ff_cold and 1.08 deg at
+0.55 deg at tt, 0.69 deg at ss_cold, 0.79 deg at ss_hot, 0.44 deg at ff_cold and 1.03 deg at
 ff_rc_low_hot (limit 2 deg). At every corner it is largest at code (+1, +0), whose single tree unit
 loads its amplifier less than the model's linear share of the load gives.
 
@@ -442,10 +605,10 @@ Jitter estimate
    (modulator, summing filter and buffer) is taken at the output with every tree switched, over the
    output's slope at the crossing of code (+15, +0). The two add as root sum of squares. The
    amplifiers' own noise is not in the estimate. Each run checks that a poly resistor makes its
-   thermal noise. At 1.0 GHz the estimate is 3.16 ps rms at tt (2.56 ps from the front end and
-   1.84 ps from the back end), 2.79 ps at ss_cold, 3.99 ps at ss_hot, 3.38 ps at ff_cold and
-   6.36 ps at ff_rc_low_hot, where the front end gives 4.23 ps and the back end 4.75 ps. The back
-   end's output noise is 2.2 to 4.0 mV rms over the corners.
+   thermal noise. At 1.0 GHz the estimate is 3.17 ps rms at tt (2.56 ps from the front end and
+   1.87 ps from the back end), 2.77 ps at ss_cold, 4.00 ps at ss_hot, 3.41 ps at ff_cold and
+   6.59 ps at ff_rc_low_hot, where the front end gives 4.23 ps and the back end 5.06 ps. The back
+   end's output noise is 1.9 to 3.5 mV rms over the corners.
 
 Every code on transistors
    ``make codes-all`` runs the 1020 codes on transistors at tt and 1.0 GHz, in 16 chunks ordered by
@@ -459,6 +622,47 @@ Every code on transistors
    (+15, +0), run again at the end of each chunk, came back within 0.006 deg in the fundamental and
    0.17 deg at its edges, which bounds what the 10 ns segments leave unsettled.
 
+Table of 64 phases
+   A lane that steps its phase in 64 equal steps can take, for each step k, the ring code whose
+   angle lies nearest to k times 5.625 deg, the larger radius on a tie. ``python3 -m model table``
+   prints that table, with the model's rising and falling edge errors of each entry when given a
+   model bench's block runs (``--blocks``) or the transistors' when given the every-code record
+   (``--record``), and its worst DNL and INL in LSB, the INL taken after the table's mean offset.
+   Ideal angles alone give a DNL of 0.23 LSB and an INL of 0.22 LSB. The model bench prints the
+   worse of the two edges at every corner and frequency, and the table is monotonic in every case.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0.7 GHz (DNL / INL)
+        - 1.0 GHz
+        - 1.4 GHz
+      * - tt
+        - 0.34 / -0.33
+        - 0.31 / -0.24
+        - 0.28 / -0.35
+      * - ss_cold
+        - 0.34 / 0.29
+        - 0.30 / -0.27
+        - 0.29 / -0.40
+      * - ss_hot
+        - 0.33 / 0.28
+        - 0.30 / -0.35
+        - 0.30 / -0.42
+      * - ff_cold
+        - 0.33 / -0.36
+        - 0.32 / -0.32
+        - 0.28 / -0.28
+      * - ff_rc_low_hot
+        - 0.32 / -0.29
+        - 0.27 / -0.30
+        - 0.25 / -0.29
+
+   On transistors, the every-code record at tt and 1.0 GHz (commit e95c087, before the summing
+   filter's faster coupling) gives a DNL of 0.31 LSB and an INL of -0.27 LSB, monotonic, against
+   0.31 and -0.24 LSB from the model at the same corner.
+
 .. image:: plots/model_codes.png
 
 Every code at tt and 1.0 GHz against its angle, on transistors (``make codes-all``) and from the
@@ -468,15 +672,18 @@ Wake-up sequencer
 -----------------
 
 The sequencer is checked in Icarus Verilog against a reference model that counts gated clock edges
-after the release of ``pd``. A release while ``ctl_clk`` is high counts as the first edge, as in the
-kit's zero-delay model of the clock gate. The testbench releases ``pd`` at ten phases of ``ctl_clk``,
+after the release of ``pd``. A release while ``ctl_clk`` is high may give a runt first edge that the
+first flop counts or loses, so the model accepts either count until the outputs show which one the
+sequencer took. A second pass releases ``pd`` at the same ten phases with the first gated edge
+forced away and checks that ``ready`` rises within 150 ns, at 144.9 ns at the latest. The testbench
+releases ``pd`` at ten phases of ``ctl_clk``,
 pulses ``pd`` for less than a period during the sequence and after ``ready``, and stops ``ctl_clk``
 low and high in the middle of the sequence. It compares every output at every edge of ``ctl_clk``
 and ``pd`` and found no mismatch. A second testbench starts from unknown flops and found no unknown
 output after ``pd``, with the clock running or stopped.
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd cells, on a
-45 by 45 um die with 518 um2 of cells. Timed one corner at a time with a 5% derate at 100 MHz, it
+45 by 45 um die with 443 um2 of cells. Timed one corner at a time with a 5% derate at 100 MHz, it
 has no detailed routing violation and the slack below (sequencer_flow bench of the sign-off run).
 The kit has no Liberty at 1.62 or 1.98 V, so ss at 1.60 V and 100 C and ff at 1.95 V and -40 C stand
 in. The worst setup figure is
@@ -489,11 +696,11 @@ the 5 ns bound on the asynchronous ``pd`` input, and clocked paths keep about 5.
      - Worst setup slack (ns)
      - Worst hold slack (ns)
    * - slow (ss, 1.60 V, 100 C)
-     - 2.029
-     - 0.587
+     - 2.187
+     - 0.571
    * - fast (ff, 1.95 V, -40 C)
-     - 2.521
-     - 0.141
+     - 2.591
+     - 0.136
 
 .. image:: plots/sequencer_layout.png
 

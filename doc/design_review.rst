@@ -321,16 +321,117 @@ filter's tail currents (474 to 546 uA) and headroom (tail Vds 0.36 to 0.85 V, pa
 0.57 V at code (15, 15)), the loading of the modulator by the filter (common to every code), and the
 coupling's corner (about 115 MHz at ss_cold).
 
+Review of the sign-off budget revision
+--------------------------------------
+
+A review of the waveforms of the signed-off run of commit b215de1 found figures read before the
+output had settled, a ``ready`` later than the wake-up limit, a mismatch row that left out the worst
+corner and a run too heavy for a 2-core machine. The plan's own review of that revision added D3 and
+D5. Results are from the clean-clone run of ``.ci/run`` on commit e5103ba (8 cores) unless a row
+names another run, and the commit after it changed only the figure that rotate_settled holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Result
+   * - S1
+     - The codes testbench measured its reference (15, 0) 38 ns after start-up. At ss_hot, 1.4 GHz
+       its edges moved 0.90 deg between the last two groups of four cycles, every edge error of
+       that corner leaned one way, and (1, 0) moved 1.87 deg over its last eight cycles at ss_hot,
+       1.0 GHz.
+     - high
+     - Reference held through 60 ns of start-up and measured again at the end of the run, each code
+       8.5 ns and eight cycles, coupling bias resistors of the summing filter 2 kohm instead of 6.
+     - codes at every corner and frequency, row code_settled (0.1 deg), and agreement_settled
+     - Worst drift 0.072 deg and return 0.069 deg at ss_hot, 1.4 GHz. code_edge_phase fell from
+       3.656 to 2.874 deg and code_phase moved from 2.930 to 2.987 deg.
+   * - S2
+     - A step from (15, 0) to (8, -9) at ss_hot, 1.25 GHz still moved 3 to 4 deg a cycle at the end
+       of its 17 ns segment, while the datasheet stated 13 ns for any step, because the settling was
+       taken against each segment's own end.
+     - medium
+     - Step settling is taken against a final value that moved less than half the settling band over
+       the four cycles before it, and the measurement stops otherwise.
+     - codes at every corner and frequency, code_settling_ns and ring_settling_ns
+     - See the datasheet's code section for the settling times of this run.
+   * - S3
+     - A 200 mVppd sine clock at ss_cold gave 1.66 dB of I/Q amplitude at the frontend testbench's
+       16 ns stop and 0.006 dB at 64 ns. The I amplifier recovers slowly from the start-up step.
+     - medium
+     - The frontend clock starts softly after the word search and every waveform is read at 24 ns,
+       with the 400 mVppd square, a 200 mVppd sine and an 800 mVppd square. A faster receiver
+       coupling did not help (design notes).
+     - frontend at every corner and frequency and in every mismatch sample, rows quadrature_settled,
+       amplitude_settled and their mismatch rows
+     - Worst drift 0.059 deg and 0.020 dB (mismatch samples), 0.045 deg and 0.017 dB (nominal).
+       quadrature_band fell from 1.853 to 1.495 deg at ss_hot, 1.4 GHz.
+   * - S4
+     - ``ready`` rose 157.5 to 164.5 ns after the release of ``pd`` at ss_hot, past the 150 ns allowed
+       for the wake-up.
+     - high
+     - ``ready`` from stage 13 of a 14-stage chain.
+     - rotate at every corner, rows ready_time (150 ns) and ready_margin (-10 ns); sequencer bench
+     - ``ready`` at 140.3 ns at every corner, 41.8 to 43.8 ns after the output settled.
+   * - S5
+     - Ring-code edges with mismatch at ss_hot, 1.4 GHz reached 4.11 deg in one of five samples, with
+       the reference not yet settled, while the mismatch row sampled tt, 1.0 GHz only.
+     - medium
+     - Row code_edge_phase_mismatch_slow with five samples at ss_hot, 1.4 GHz, and the small codes'
+       stretch row beside it.
+     - codes with five samples at ss_hot, 1.4 GHz
+     - Worst ring edge 2.823 deg (sample 3). The small codes miss in every sample, worst sample 5
+       with no edge (stretch, pending).
+   * - S6
+     - The run took about 205 CPU minutes, about 105 minutes on 2 cores.
+     - medium
+     - See D3.
+     - see D3
+     - see D3
+   * - D3
+     - The listed levers leave the macro's configuration near 165 CPU minutes, and 180 in all would
+       take about 130 minutes on 2 cores.
+     - medium
+     - Bisection word search (four or five ac points instead of sixteen, the same word at all 15
+       corner and frequency points), frontend deck ending at the modulator, the sequencer's RTL in
+       Icarus in rotate with the search on the macro itself, the tree-weight fault on one model
+       run at tt, 1.0 GHz.
+     - ``.ci/run`` timed in a clean clone on 8 cores and under ``taskset -c 0,1``
+     - Not met. 231.5 CPU minutes and 32.0 minutes on 8 cores, since the settled readings
+       lengthened the codes and agreement runs (Testbench time, signoff/pending).
+   * - D5
+     - ``ready`` from stage 14 could rise at 150.9 ns after a release that loses its runt first
+       edge, and neither testbench showed the lost edge.
+     - low
+     - ``ready`` from stage 13. The reference model accepts either count of the first edge, a case
+       forces the first gated edge away at each of ten release phases, and rotate's logic model
+       holds a release made while ``ctl_clk`` is high until the clock falls.
+     - sequencer bench (0 failures), rotate with ``pd`` released 0.1 ns after a rising edge
+     - Latest ``ready`` 144.9 ns in the dropped-edge case and 140.3 ns in rotate. With one stage
+       more the dropped-edge case misses at five phases (150.9 to 154.9 ns).
+
+Checked and found to hold: the same tuning word from the bisection as from the full sweep at every
+locked corner and the hot fast crossing at 0.7, 1.0 and 1.4 GHz and in mismatch runs, the frontend
+figures of the shortened deck (within 0.0003 deg and 0.0001 dB at tt and ss_hot, nominal and three
+samples), the logic-model sequencer against its netlist as transistors (``wake_ns`` within 0.25 ns
+and ``ready_ns`` within 0.26 ns at tt and ss_hot), and the routed sequencer after the shorter chain
+(no violation, 2.187 ns setup and 0.136 ns hold slack).
+
 Testbench time
 --------------
 
-The clean-clone run of ``.ci/run`` on commit 4676e08 took 32.6 minutes on 8 cores (1956 s from build
-to verdict, 208 CPU minutes), against 50 minutes and 337 CPU minutes on commit 6c325ee, and is still
-over the 30 minutes aimed at. The same commit took 105 minutes on 2 cores (6320 s from build to
-verdict, ``taskset`` to two cores so that ``nproc`` gives 2), inside the 120-minute limit by only
-15 minutes. The final code, commit 17a865d, took 41.7 minutes on 6 cores and 210 CPU minutes. The time per run below is wall time on 8 cores with every core loaded, which is close
-to its CPU time. The cuts and the attempts that were not taken are in the design notes, and the
-overrun is listed in signoff/pending.
+The clean-clone run of ``.ci/run`` on commit e5103ba took 32.0 minutes on 8 cores and 231.5 CPU
+minutes (user and system time of the whole run, build and unit tests included), against about 205
+CPU minutes for commit b215de1. Commit d6da7ad, which changed only the figure of one row, took
+43.3 minutes on six cores and 239.2 CPU minutes, beside the run on the other two cores below. The
+macro's configuration is held to 140 CPU minutes and is not within it (signoff/pending). The time
+per run below is wall time on 8 cores with every core loaded, read from the run folders of the
+e5103ba run, whose sum (229 minutes) is close to the run's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -339,27 +440,67 @@ overrun is listed in signoff/pending.
      - Runs
      - Minutes a run
      - Minutes in all
+     - Commit b215de1
    * - codes
-     - 25
-     - 3.0 to 5.3
-     - 106
+     - 30
+     - 3.1 to 5.1
+     - 120.6
+     - 71 (25 runs)
    * - frontend
      - 95
-     - 0.3 to 0.9
-     - 48
+     - 0.2 to 0.9
+     - 36.7
+     - 28
+   * - agreement
+     - 5
+     - 5.2 to 5.6
+     - 27.4
+     - 24
+   * - model
+     - 15
+     - 1.0 to 1.5
+     - 19.2
+     - 18
    * - rotate
      - 5
-     - 7.9 to 8.6
-     - 41
-   * - standby (and its planted fault)
+     - 2.4 to 2.8
+     - 12.9
+     - 35
+   * - standby
      - 2
-     - 3.2 to 3.4
-     - 7
+     - 1.4 to 1.6
+     - 3.0
+     -
+   * - ripple
+     - 2
+     - 1.1
+     - 2.2
+     - new
    * - limiting, swing, power
      - 9
-     - 0.4 to 0.7
-     - 5
+     - 0.2 to 0.4
+     - 2.7
+     -
+   * - sequencer flow and testbench
+     - 2
+     - 0 to 1.5
+     - 1.5
+     -
+   * - planted faults of the macro (tree weight, ungated bias, sequencer order)
+     - 3
+     - 0 to 1.3
+     - 2.5
+     - 18
    * - analog configurations of the four drawn blocks, with the layout fault
      - 4
-     - 0.2 to 0.5
-     - 2
+     - 0.2 to 1.6
+     - 2.0
+     -
+
+The codes testbench grew most. Five mismatch samples at ss_hot, 1.4 GHz were added, and each run
+now holds a 60 ns start-up, eight cycles a code and the reference's return, 380 ns at 1.0 GHz
+against 344 ns, and 445 ns at 0.7 GHz against 376 ns. The agreement bench runs the same deck. The
+frontend testbench reads three clock waveforms for 24 ns each on nominal runs. The bisection search,
+the shortened frontend deck, the logic-model sequencer (rotate from about 420 to 107 CPU seconds a
+run at tt) and the tree-weight fault on one model run took about 60 CPU minutes out.
+

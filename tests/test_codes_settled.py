@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from test_measure import bits_of, write_table  # noqa: E402
 
 FREQ = 1.0e9
 STEP = 5e-12
@@ -15,20 +16,6 @@ SEGMENT = 16e-9
 # eighteen codes, opening and closing with the reference code
 CODES = [(15, 0), (13, 8), (8, 13), (0, 15), (-8, 13), (-13, 8), (-15, 0), (-13, -8), (-8, -13), (0, -15),
          (8, -13), (13, -8), (1, 0), (0, 1), (15, 15), (-15, -15), (1, 1), (-1, -1), (15, 0)]
-
-
-def write_table(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-
-
-def bits_of(weights):
-    i, q = weights
-    return [int(i < 0), *[(abs(i) >> k) & 1 for k in (3, 2, 1, 0)],
-            int(q < 0), *[(abs(q) >> k) & 1 for k in (3, 2, 1, 0)]]
 
 
 def waveforms(codes=CODES, phase_error=None, offset=None, amplitude=0.2):

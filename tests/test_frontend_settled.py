@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from test_measure import write_table  # noqa: E402
 
 FREQ = 1.0e9
 STEP = 5e-12
@@ -21,14 +22,6 @@ def axes(error_deg=0.0, error_rate=0.0, gain_db=0.0, gain_rate=0.0):
     gain = 10 ** ((gain_db + gain_rate * nanoseconds) / 20)
     q = 0.15 * gain * np.cos(2 * np.pi * FREQ * time + 0.3 + np.pi / 2 + error)
     return time, i, q
-
-
-def write_table(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def write_run(folder, square, sine=None, large=None):

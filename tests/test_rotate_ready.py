@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from test_measure import bits_of  # noqa: E402
 
 FREQ = 1.0e9
 STEP = 10e-12
@@ -15,12 +16,6 @@ CODES = [(15, 0), (11, 11), (0, 15), (-11, 11), (-15, 0), (-11, -11), (0, -15), 
 FIRST = 160e-9
 SEGMENT = 8e-9
 RELEASED = 15.15e-9
-
-
-def bits_of(weights):
-    i, q = weights
-    return [int(i < 0), *[(abs(i) >> k) & 1 for k in (3, 2, 1, 0)],
-            int(q < 0), *[(abs(q) >> k) & 1 for k in (3, 2, 1, 0)]]
 
 
 def rotate_table(folder, ready_at=155.5e-9, awake_at=70e-9, errors=None, rates=None, drop=()):

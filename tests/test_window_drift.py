@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from test_measure import write_table  # noqa: E402
 
 FREQ = 1.0e9
 STEP = 2e-12
@@ -61,22 +62,14 @@ def test_phase_drift_of_the_fundamental_alone():
     assert measure.phase_drift(time, signal, FREQ, 11e-9, 2) == pytest.approx(-1.0, abs=0.02)
 
 
-def write_columns(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-
-
 def test_swing_drift_of_a_growing_output(tmp_path):
     # amplitude grows 1% a ns, so the last four cycles stand about 4% above the four before
     time = np.arange(0, 10e-9, STEP)
     growth = 1.0 + 0.01e9 * time
-    write_columns(tmp_path / "swing.txt", {"time": time, "vout": 0.2 * growth * np.cos(2 * np.pi * FREQ * time)})
+    write_table(tmp_path / "swing.txt", {"time": time, "vout": 0.2 * growth * np.cos(2 * np.pi * FREQ * time)})
     figures = measure.swing(str(tmp_path), FREQ)
     assert figures["settle_drift_pct"] == pytest.approx(100 * 4 / 108, abs=0.2)
-    write_columns(tmp_path / "swing.txt", {"time": time, "vout": 0.2 * np.cos(2 * np.pi * FREQ * time)})
+    write_table(tmp_path / "swing.txt", {"time": time, "vout": 0.2 * np.cos(2 * np.pi * FREQ * time)})
     assert measure.swing(str(tmp_path), FREQ)["settle_drift_pct"] < 0.01
 
 
@@ -86,7 +79,7 @@ def test_limiting_drift_of_a_settling_residue(tmp_path):
     wave = lambda amplitude: amplitude * np.cos(2 * np.pi * FREQ * time)
     late = time > 6e-9
     q_level = np.where(late, 10 ** (0.2 / 20), 10 ** (0.4 / 20)) * 0.3
-    write_columns(tmp_path / "limiting.txt", {"time": time, "filter_i": wave(0.1), "filter_q": wave(0.1 * 10 ** (1 / 20)),
+    write_table(tmp_path / "limiting.txt", {"time": time, "filter_i": wave(0.1), "filter_q": wave(0.1 * 10 ** (1 / 20)),
                                               "vi": wave(0.3), "vq": q_level * np.cos(2 * np.pi * FREQ * time)})
     figures = measure.limiting(str(tmp_path), FREQ)
     assert figures["residue_ratio"] == pytest.approx(0.2, abs=0.01)

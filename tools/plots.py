@@ -159,6 +159,14 @@ def model_codes(table, out):
     figure.savefig(os.path.join(out, "model_codes.png"))
 
 
+def sequencer_layout(runs, out):
+    """The routed sequencer from the flow's own picture, every third pixel kept."""
+    picture = os.path.join(runs, "sequencer_flow", "tt", "flow", "reports", "sky130hd", "wake_sequencer",
+                           "base", "final_all.webp.png")
+    image = plt.imread(picture)
+    plt.imsave(os.path.join(out, "sequencer_layout.png"), image[::3, ::3])
+
+
 def main(argv):
     runs = argv[1] if len(argv) > 1 else "build/signoff/phase_rotator/spec"
     out = argv[2] if len(argv) > 2 else "doc/plots"
@@ -167,6 +175,7 @@ def main(argv):
     code_edges(runs, out)
     quadrature(runs, out)
     wake_up(runs, out)
+    sequencer_layout(runs, out)
     model_codes(os.path.join(os.path.dirname(__file__), "..", "doc", "records", "codes_all_tt_1g0.csv"), out)
 
 

@@ -22,8 +22,9 @@ filter to the amplifiers is drawn in `layout/front_end.py`.
 
 ## Results
 
-The table below was written from the report of `.ci/run` in a clean clone of commit e95c087, run on
-the machine's 8 cores (45.4 minutes), which ended SIGNOFF PASS with all four planted faults caught.
+The table below was written from the report of `.ci/run` in a clean clone of commit d6da7ad, run on
+six of the machine's eight cores (43.3 minutes, beside a timed 2-core run on the other two), which
+ended SIGNOFF PASS with all four planted faults caught.
 
 <!-- results table: written by tools/results_table.py from build/signoff/phase_rotator/report.json -->
 Sign-off verdict of this report: PASS. Figures are worst cases over
@@ -31,41 +32,65 @@ the corners and samples of each row, from `signoff run signoff/phase_rotator.tom
 
 | Row | Limit | Worst result | Where | Status | From |
 |---|---|---|---|---|---|
-| quadrature | min -4.0 max 4.0 deg | -2.702 deg | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
-| amplitude | min -0.5 max 0.5 dB | -0.2867 dB | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
-| quadrature_band | min -3.0 max 3.0 deg | 1.853 deg | ss_hot 1.4 GHz | met (stretch) | extracted front end, schematic rest |
-| code_phase | max 4.0 deg | 2.93 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
-| code_phase_model | max 4.0 deg | 2.888 deg | ss_hot 1.4 GHz | met | model |
-| model_agreement | max 2.0 deg | 1.078 deg | ff_rc_low_hot 1 GHz | met | model against extracted front end, schematic rest |
-| jitter_estimate | none | 3155 fs | tt 1 GHz | measured, no limit (stretch) | model |
-| swing | min 300 mVppd | 533.8 mVppd | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
+| quadrature | min -4.0 max 4.0 deg | -2.635 deg | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
+| amplitude | min -0.5 max 0.5 dB | -0.2852 dB | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
+| quadrature_band | min -3.0 max 3.0 deg | 1.495 deg | ss_hot 1.4 GHz | met (stretch) | extracted front end, schematic rest |
+| code_phase | max 4.0 deg | 2.987 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_phase_model | max 4.0 deg | 2.702 deg | ss_hot 1.4 GHz | met | model |
+| model_agreement | max 2.0 deg | 1.027 deg | ff_rc_low_hot 1 GHz | met | model against extracted front end, schematic rest |
+| jitter_estimate | none | 3168 fs | tt 1 GHz | measured, no limit (stretch) | model |
+| swing | min 300 mVppd | 482.4 mVppd | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
 | active_power | max 30 mW | 28.18 mW | tt 1.4 GHz | met | extracted front end, schematic rest |
-| standby_current | max 2 uA | 0.00502 uA | tt | met | extracted front end, schematic rest |
-| wake_up | max 150 ns | 88.75 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
-| function_typical | max 4.0 deg | 0.375 deg | tt 1 GHz | met | extracted front end, schematic rest |
-| function | max 4.0 deg | 1.035 deg | ff_cold 1 GHz | met | extracted front end, schematic rest |
+| standby_current | max 2 uA | 0.004936 uA | tt | met | extracted front end, schematic rest |
+| wake_up | max 150 ns | 98.5 ns | ss_hot 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| function_typical | max 4.0 deg | 0.2834 deg | tt 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| function | max 4.0 deg | 1.003 deg | ff_cold 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
 | sequencer_checks | max 0 | 0 | tt | met | RTL in Icarus |
 | sequencer_reset | max 0 | 0 | tt | met | RTL in Icarus |
 | sequencer_routing | max 0 | 0 | tt | met | routed sequencer |
-| sequencer_setup | min 0 ns | 2.029 ns | tt | met | routed sequencer |
-| sequencer_hold | min 0 ns | 0.1406 ns | tt | met | routed sequencer |
-| ready_after_settled | max 0 ns | -71.76 ns | ss_hot 1 GHz | met | extracted front end, schematic rest |
+| sequencer_setup | min 0 ns | 2.187 ns | tt | met | routed sequencer |
+| sequencer_hold | min 0 ns | 0.1358 ns | tt | met | routed sequencer |
+| ready_after_settled | max 0 ns | -41.77 ns | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| ready_time | max 150 ns | 140.3 ns | ss_cold 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| ready_margin | max -10 ns | -41.77 ns | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
 | residue_cut | max 0.333 | 0.09215 | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest |
 | residue_cut_crossed | max 0.333 | 0.3259 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
-| standby_current_crossed | max 2 uA | 0.1193 uA | ff_rc_low_hot | met | extracted front end, schematic rest |
-| code_edge_phase | max 4.0 deg | 3.656 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
-| code_edge_phase_mismatch | max 4.0 deg | 2.854 deg | tt 1 GHz sample 7 | met | extracted front end, schematic rest |
+| standby_current_crossed | max 2 uA | 0.118 uA | ff_rc_low_hot | met | extracted front end, schematic rest |
+| code_edge_phase | max 4.0 deg | 2.874 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_edge_phase_mismatch | max 4.0 deg | 2.905 deg | tt 1 GHz sample 7 | met | extracted front end, schematic rest |
 | code_edge_phase_small_mismatch | max 4.0 deg | 180 deg | tt 1 GHz sample 5 | missed (stretch) | extracted front end, schematic rest |
+| code_phase_model_typical | max 4.0 deg | 1.756 deg | tt 1 GHz | met | model |
+| code_settled | max 0.1 deg | 0.07172 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_edge_phase_mismatch_slow | max 4.0 deg | 2.823 deg | ss_hot 1.4 GHz sample 3 | met | extracted front end, schematic rest |
+| code_edge_phase_small_mismatch_slow | max 4.0 deg | 180 deg | ss_hot 1.4 GHz sample 5 | missed (stretch) | extracted front end, schematic rest |
+| rotate_settled | max 0.1 deg | 0.04243 deg | ss_cold 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| agreement_settled | max 0.1 deg | 0.04081 deg | ss_hot 1 GHz | met | model against extracted front end, schematic rest |
+| quadrature_settled | max 0.1 deg | 0.04461 deg | ff_rc_low_hot 0.7 GHz | met | extracted front end, schematic rest |
+| amplitude_settled | max 0.025 dB | 0.01719 dB | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| quadrature_settled_mismatch | max 0.1 deg | 0.05906 deg | tt 1 GHz sample 5 | met | extracted front end, schematic rest |
+| amplitude_settled_mismatch | max 0.025 dB | 0.02029 dB | ss_hot 1 GHz sample 11 | met | extracted front end, schematic rest |
+| swing_settled | max 1.0 % | 0.8641 % | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
+| residue_settled | max 0.01 | 0.00711 | ss_hot 1 GHz | met | extracted front end, schematic rest |
+| residue_crossed_settled | max 0.01 | 0.003839 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
+| power_settled | max 1.0 % | 0.0001277 % | tt 1.4 GHz | met | extracted front end, schematic rest |
+| standby_settled | max 0.2 uA | 0.0001576 uA | tt | met | extracted front end, schematic rest |
+| model_settled | max 0.1 deg | 0.05177 deg | ss_hot 0.7 GHz | met | model |
+| phase_table_dnl | none | 0.3351 LSB | tt 0.7 GHz | measured, no limit (stretch) | model |
+| phase_table_inl | none | -0.3293 LSB | tt 0.7 GHz | measured, no limit (stretch) | model |
+| phase_table_monotonic | none | 1 | tt 0.7 GHz | measured, no limit (stretch) | model |
+| supply_ripple | none | 0.08879 deg/mV | tt 1 GHz | measured, no limit (stretch) | extracted front end, schematic rest |
+| supply_ripple_settled | max 0.1 deg | 0.0002239 deg | ss_hot 1 GHz | met | extracted front end, schematic rest |
 <!-- end of results table -->
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner and 1.0 GHz, printing its figures (about 9 minutes; 556 s in the sign-off run) |
+| `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner and 1.0 GHz, printing its figures (about 2 minutes) |
 | `make test` | builds everything, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` |
 | `make -j 8 codes-all` | runs every one of the 1020 codes on transistors at tt and 1.0 GHz in 16 chunks, runs the model at the same corner, and writes both to doc/records/codes_all_tt_1g0.csv (about 3.7 CPU hours, 33 minutes with `-j 8`) |
 | `python3 -m model errors BLOCKS --corner NAME [--word W] [--code C]` | phase and amplitude error of every code, or of the codes given, from the block runs that the model bench saved in its run folder (blocks.json) |
+| `python3 -m model table [--blocks BLOCKS --corner NAME [--word W] \| --record CSV]` | the table of 64 equally spaced phases built from the ring codes, with its DNL, INL and monotonicity, ideal, from the model's block runs or from the every-code record |
 
 On a fresh machine both commands first make a Python virtual environment in `build/venv` (with access
 to the system's packages) and install `requirements.txt` into it, because Debian's own `python3`
@@ -91,8 +116,10 @@ failing item stands in `signoff/pending`, which lists what is still unmet or not
 | ready | out | high once the output has settled |
 
 The SPICE top `phase_rotator` (circuits/phase_rotator.spice) has `en_bias`, `en_front` and `en_back`
-in place of `pd`, `ctl_clk` and `ready`. Testbenches join it to the sequencer's gate netlist, which
-`make` writes to build/rtl/wake_sequencer.spice from rtl/wake_sequencer.sv.
+in place of `pd`, `ctl_clk` and `ready`. The standby testbench joins it to the sequencer's gate
+netlist, which `make` writes to build/rtl/wake_sequencer.spice from rtl/wake_sequencer.sv. The rotate
+testbench runs the sequencer's RTL in Icarus through ngspice's d_cosim and drives the enables through
+kit output cells simulated as transistors (benches/sequencer_logic.inc).
 
 ## Layout of the repository
 
@@ -113,6 +140,7 @@ in place of `pd`, `ctl_clk` and `ready`. Testbenches join it to the sequencer's 
 
 The flow needs ngspice 45, Yosys with `read_slang`, Magic, Netgen, KLayout, Icarus Verilog 13,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A with
-sky130_fd_pr and sky130_fd_sc_hd), Python 3 with its `venv` module, GNU make, and `signoff`, the
+sky130_fd_pr and sky130_fd_sc_hd), gcc with ngspice's co-simulation headers (for the rotate
+testbench's bridge to Icarus), Python 3 with its `venv` module, GNU make, and `signoff`, the
 project's sign-off command, which judges the testbench figures against the locked limits. The Python packages (numpy, scipy, matplotlib, pytest and klayout) come from
 `requirements.txt` into `build/venv`.
