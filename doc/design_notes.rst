@@ -456,6 +456,15 @@ Supply vector named like a parameter
    The ripple testbench's ``wrdata`` stopped with "Option 'singlescale' not possible", because its
    supply vector was named like the search's ``supply`` parameter, a vector of one point.
 
+Settled readings over the CPU budget
+   The clean-clone run of commit e5103ba took 231.5 CPU minutes against the 140 that the macro's
+   configuration is held to. The codes testbench alone took about 121 minutes in 30 runs, since
+   its settled reference, eight cycles a code and the return lengthened each run by 4 to 18%, and
+   five mismatch samples at ss_hot, 1.4 GHz were added. A soft clock start in the codes testbench
+   with 30 ns of start-up instead of 60 ns saved about 13 CPU seconds a run, but left the
+   reference's return at 0.14 deg at ss_hot, 1.4 GHz (0.087 deg at ss_cold), because the front
+   end's slow tail is its I path's DC level and not the clock's start. It was not taken.
+
 Model
 -----
 
