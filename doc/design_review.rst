@@ -359,7 +359,8 @@ names another run, and the commit after it changed only the figure that rotate_s
      - Step settling is taken against a final value that moved less than half the settling band over
        the four cycles before it, and the measurement stops otherwise.
      - codes at every corner and frequency, code_settling_ns and ring_settling_ns
-     - See the datasheet's code section for the settling times of this run.
+     - Every step of the codes testbench within 1 deg of its settled edges in at most 7.34 ns
+       (ss_hot, 1.0 GHz), and every 30 deg ring step in at most 5.35 ns (ss_hot, 0.7 GHz).
    * - S3
      - A 200 mVppd sine clock at ss_cold gave 1.66 dB of I/Q amplitude at the frontend testbench's
        16 ns stop and 0.006 dB at 64 ns. The I amplifier recovers slowly from the start-up step.
