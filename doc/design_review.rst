@@ -403,8 +403,9 @@ names another run, and the commit after it changed only the figure that rotate_s
        Icarus in rotate with the search on the macro itself, the tree-weight fault on one model
        run at tt, 1.0 GHz.
      - ``.ci/run`` timed in a clean clone on 8 cores and under ``taskset -c 0,1``
-     - Not met. 231.5 CPU minutes and 32.0 minutes on 8 cores, since the settled readings
-       lengthened the codes and agreement runs (Testbench time, signoff/pending).
+     - Not met. 231.5 CPU minutes and 32.0 minutes on 8 cores, and 210.1 CPU minutes and 106.1
+       minutes under ``taskset -c 0,1`` (commit d6da7ad), since the settled readings lengthened the
+       codes and agreement runs (Testbench time, signoff/pending).
    * - D5
      - ``ready`` from stage 14 could rise at 150.9 ns after a release that loses its runt first
        edge, and neither testbench showed the lost edge.
@@ -429,8 +430,10 @@ Testbench time
 The clean-clone run of ``.ci/run`` on commit e5103ba took 32.0 minutes on 8 cores and 231.5 CPU
 minutes (user and system time of the whole run, build and unit tests included), against about 205
 CPU minutes for commit b215de1. Commit d6da7ad, which changed only the figure of one row, took
-43.3 minutes on six cores and 239.2 CPU minutes, beside the run on the other two cores below. The
-macro's configuration is held to 140 CPU minutes and is not within it (signoff/pending). The time
+43.3 minutes on six cores and 239.2 CPU minutes, while the same commit ran under ``taskset -c 0,1``
+on the other two cores and took 106.1 minutes and 210.1 CPU minutes (SIGNOFF PASS on every configuration), over the 90
+minutes that a 2-core machine is allowed here. The macro's configuration is held to 140 CPU minutes
+and is not within it (signoff/pending). The time
 per run below is wall time on 8 cores with every core loaded, read from the run folders of the
 e5103ba run, whose sum (229 minutes) is close to the run's CPU time.
 
