@@ -94,10 +94,17 @@ def window_drift(time, signal, freq, stop, cycles=4):
     """Movement of the fundamental phase and of the rising and falling edge phases from the
     `cycles` whole cycles before the measured window to the window ending at stop, in degrees,
     as (fundamental, rising, falling)."""
-    earlier = stop - cycles / freq
-    edges = [wrap_deg(now - before) for now, before in zip(edge_phases(time, signal, freq, stop, cycles),
-                                                           edge_phases(time, signal, freq, earlier, cycles))]
-    return (phase_drift(time, signal, freq, stop, cycles), *edges)
+    return movement(time, signal, freq, stop - cycles / freq, stop, cycles)
+
+
+def movement(time, signal, freq, before, after, cycles=4):
+    """Change of the fundamental, rising and falling edge phase from the `cycles` whole cycles
+    ending at `before` to those ending at `after`, in degrees."""
+    fundamental = wrap_deg(phase_deg(phasor(time, signal, freq, after, cycles))
+                           - phase_deg(phasor(time, signal, freq, before, cycles)))
+    edges = [wrap_deg(late - early) for early, late in zip(edge_phases(time, signal, freq, before, cycles),
+                                                           edge_phases(time, signal, freq, after, cycles))]
+    return (fundamental, *edges)
 
 
 def phase_drift(time, signal, freq, stop, cycles=4):
@@ -337,12 +344,7 @@ def reference_return(table, name, freq, threshold, cycles=4, reference=(15, 0)):
     stops = [stop for _, stop, weights in windows if weights == reference]
     if len(stops) < 2 or windows[-1][2] != reference:
         raise MeasureError(f"the run does not end with a return to the reference code {reference}")
-    first, last = stops[0], stops[-1]
-    fundamental = wrap_deg(phase_deg(phasor(time, signal, freq, last, cycles))
-                           - phase_deg(phasor(time, signal, freq, first, cycles)))
-    edges = [wrap_deg(after - before) for before, after in zip(edge_phases(time, signal, freq, first, cycles),
-                                                              edge_phases(time, signal, freq, last, cycles))]
-    return (fundamental, *edges)
+    return movement(time, signal, freq, stops[0], stops[-1], cycles)
 
 
 def worst_drift(drifts, back):

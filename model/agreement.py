@@ -13,9 +13,8 @@ CODES_DECK = os.path.join(spice.ROOT, "benches", "codes.sp")
 WORD = re.compile(r"^tune_word\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
-def transistor_errors(folder, freq, vdd):
+def transistor_errors(table, freq, vdd):
     """Fundamental, rising and falling edge error of each measured code after (15, 0)."""
-    table = measure.read_table(os.path.join(folder, "codes.txt"))
     fundamental = measure.code_phase_errors(measure.code_phasors(table, "vout", freq, vdd / 2))
     edges = measure.code_edge_pairs(table, "vout", freq, vdd / 2, reference=REFERENCE)
     result = {}
@@ -49,8 +48,8 @@ def agreement(run):
     if len(match) != 1:
         raise ModelError("the codes testbench printed no single tune_word")
     word = int(round(float(match[0])))
-    transistors = transistor_errors(folder, run["freq"], run["vdd"])
     table = measure.read_table(os.path.join(folder, "codes.txt"))
+    transistors = transistor_errors(table, run["freq"], run["vdd"])
     threshold = run["vdd"] / 2
     drift = measure.worst_drift(measure.code_drifts(table, "vout", run["freq"], threshold),
                                 measure.reference_return(table, "vout", run["freq"], threshold))
