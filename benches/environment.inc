@@ -7,21 +7,24 @@
 vdd vdd 0 dc {vdd} sin({vdd} {ripple_amp} {ripple_freq})
 vbench bench_vdd 0 {vdd}
 
-* clock source, 50 ohm per side, 60 ps edges, 400 mVppd; a sine of sine_amp replaces it when that is set
-* the square starts at its mean, a quarter period into its high phase, so the receiver's coupling starts centred
-.param clock_cm={vdd-0.3} clock_amp=0.1 sine_amp=0 clock_soft=0
-.param clock_hi={clock_cm+clock_amp} clock_lo={clock_cm-clock_amp} quarter={0.25/freq}
-vclockp clock_src_p 0 dc {clock_cm} ac 0.5 pwl(0 {clock_cm} 30p {clock_hi} {quarter-30p} {clock_hi} {quarter+30p} {clock_lo} {3*quarter-30p} {clock_lo} {3*quarter+30p} {clock_hi} {5*quarter-30p} {clock_hi}) r={quarter-30p}
-vclockn clock_src_n 0 dc {clock_cm} ac 0.5 180 pwl(0 {clock_cm} 30p {clock_lo} {quarter-30p} {clock_lo} {quarter+30p} {clock_hi} {3*quarter-30p} {clock_hi} {3*quarter+30p} {clock_lo} {5*quarter-30p} {clock_lo}) r={quarter-30p}
-vsinep clock_sine_p clock_src_p sin(0 {sine_amp} {freq})
-vsinen clock_sine_n clock_src_n sin(0 {-sine_amp} {freq})
+* clock source, 50 ohm per side, 400 mVppd square with 60 ps edges, or a sine of sine_amp
+* The square starts at its mean, a quarter period into its high phase, so the receiver's coupling
+* starts centred. Its corners stay breakpoints of a pwl source, which keep the time steps in step
+* with the clock, and the levels are sources, so alter changes them without a reset.
+.param clock_cm={vdd-0.3} clock_amp=0.1 sine_amp=0
+.param quarter={0.25/freq} clock_omega={2*3.141592653589793*freq}
+vclock_shape clock_shape 0 pwl(0 0 30p 1 {quarter-30p} 1 {quarter+30p} -1 {3*quarter-30p} -1 {3*quarter+30p} 1 {5*quarter-30p} 1) r={quarter-30p}
+vclock_level clock_level 0 dc {clock_amp}
+vsine_level sine_level 0 dc {sine_amp}
+vclockp clock_mean_p 0 dc {clock_cm} ac 0.5
+vclockn clock_mean_n 0 dc {clock_cm} ac 0.5 180
 
 * soft start
-* With clock_soft at 1 the swing grows as 1 - exp(-t/2ns). A clock switched on at once leaves a
+* With soft_level at 1 the swing grows as 1 - exp(-t/2ns). A clock switched on at once leaves a
 * step after the filters' delay in the I path, which the I amplifier takes tens of ns to shed.
-* Set it after the word search, since it would also cancel the ac stimulus.
-bsoftp clock_soft_p clock_sine_p v=-{clock_soft}*(v(clock_sine_p)-{clock_cm})*exp(-time/2e-9)
-bsoftn clock_soft_n clock_sine_n v=-{clock_soft}*(v(clock_sine_n)-{clock_cm})*exp(-time/2e-9)
+vsoft_level soft_level 0 dc 0
+bclockp clock_soft_p clock_mean_p v=(1-v(soft_level)*exp(-time/2e-9))*(v(clock_level)*v(clock_shape)+v(sine_level)*sin({clock_omega}*time))
+bclockn clock_soft_n clock_mean_n v=-(1-v(soft_level)*exp(-time/2e-9))*(v(clock_level)*v(clock_shape)+v(sine_level)*sin({clock_omega}*time))
 rclockp clock_soft_p clk_p 50
 rclockn clock_soft_n clk_n 50
 

@@ -69,8 +69,7 @@ set tune_q_n = qn
 .include tune_search.inc
 
 * the last 4 ns are measured, and the 4 ns before them show how far the figures still move
-alterparam clock_soft = 1
-reset
+alter @vsoft_level[dc] = 1
 save ip in qp qn xfe.filtered_p xfe.filtered_n vdd xrx.tail rx_p rx_n xfe.xharmonic.buffer_tail
 + xfe.xamplifier_i.tail1 xfe.xamplifier_i.tail4 xfe.xamplifier_i.tail6 xfe.xamplifier_i.tail_out
 tran 20p 24n
@@ -91,17 +90,15 @@ wrdata frontend.txt vi vq vf headroom_receiver headroom_receiver_pair headroom_b
 
 * 200 mVppd sine and 800 mVppd square, the ends of the pin's range, nominal runs only
 if mismatch_run < 0.5
-  alterparam clock_amp = 0
-  alterparam sine_amp = 0.05
-  reset
+  alter @vclock_level[dc] = 0
+  alter @vsine_level[dc] = 0.05
   tran 20p 24n
   let vi = v(ip) - v(in)
   let vq = v(qp) - v(qn)
   wrdata sine.txt vi vq
 
-  alterparam clock_amp = 0.2
-  alterparam sine_amp = 0
-  reset
+  alter @vclock_level[dc] = 0.2
+  alter @vsine_level[dc] = 0
   tran 20p 24n
   let vi = v(ip) - v(in)
   let vq = v(qp) - v(qn)

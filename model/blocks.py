@@ -167,8 +167,11 @@ def characterize(folder, header, netlist, freq, corner, word=None):
 
 
 def save(parameters, path):
-    with open(path, "w") as handle:
+    # written whole under another name first, since the agreement bench may be waiting for it
+    part = path + ".part"
+    with open(part, "w") as handle:
         json.dump(parameters, handle, indent=1)
+    os.replace(part, path)
 
 
 REQUIRED = ("corner", "freq", "word", "model_word", "polyphase_i", "polyphase_q", "amplifier_i", "amplifier_q",

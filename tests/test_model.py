@@ -298,3 +298,93 @@ def test_axis_shift_follows_the_rc_cr_section_and_am_pm():
     am_pm = np.interp(math.log(level), np.log([0.014, 0.02]), [-0.1, 0.0])
     assert shift_i == pytest.approx(-lag + am_pm)
     assert shift_q == pytest.approx(-lag)
+
+
+# the agreement bench's use of the codes and model runs at its point
+
+NETLIST = """* cells
+.subckt stage in out vss
+r1 in out 1k
+.ends stage
+"""
+HEADER = "* tt freq=1e9\n.param vdd=1.8\n.param freq=1e9\n"
+
+
+def shared_point(tmp_path, netlist=NETLIST, header=HEADER, deck_lines=None):
+    """A sign-off output with the agreement's folder and a finished codes run beside it."""
+    own = tmp_path / "spec" / "agreement" / "tt_freq_1e9"
+    codes = tmp_path / "spec" / "codes" / "tt_freq_1e9"
+    own.mkdir(parents=True)
+    codes.mkdir(parents=True)
+    (own / "header.spice").write_text(HEADER)
+    (own / "cells.spice").write_text(NETLIST)
+    (codes / "cells.spice").write_text(netlist)
+    body = spice.expand(agreement.CODES_DECK, {"stage"})[1:] if deck_lines is None else deck_lines
+    (codes / "run.sp").write_text(header + ".include cells.spice\n" + "\n".join(body) + "\n.param spare=0\n")
+    (codes / "post.log.cmd").write_text("post\n")
+    run = {"folder": str(own), "header": str(own / "header.spice"), "netlist": str(own / "cells.spice"),
+           "corner": "tt", "freq": 1e9}
+    return run, codes
+
+
+def test_sibling_is_the_same_point_of_another_bench(tmp_path):
+    folder = tmp_path / "spec" / "agreement" / "ss_hot_freq_1e9"
+    assert agreement.sibling(str(folder), "codes") == str(tmp_path / "spec" / "codes" / "ss_hot_freq_1e9")
+
+
+def test_codes_run_of_the_same_deck_is_used(tmp_path):
+    run, codes = shared_point(tmp_path)
+    assert agreement.shared_codes_run(run, polls=0) == str(codes)
+
+
+def test_codes_run_on_another_header_is_not_used(tmp_path):
+    run, _ = shared_point(tmp_path, header=HEADER.replace("1.8", "1.62"))
+    assert agreement.shared_codes_run(run, polls=0) is None
+
+
+def test_codes_run_on_another_netlist_is_not_used(tmp_path):
+    run, _ = shared_point(tmp_path, netlist=NETLIST.replace("1k", "2k"))
+    assert agreement.shared_codes_run(run, polls=0) is None
+
+
+def test_codes_run_of_another_deck_is_not_used(tmp_path):
+    body = spice.expand(agreement.CODES_DECK, {"stage"})[1:]
+    changed = [line.replace("hold=8.5n", "hold=4n") for line in body]
+    assert changed != body
+    run, _ = shared_point(tmp_path, deck_lines=changed)
+    assert agreement.shared_codes_run(run, polls=0) is None
+
+
+def test_unfinished_or_missing_codes_run_is_not_used(tmp_path):
+    run, codes = shared_point(tmp_path)
+    (codes / "post.log.cmd").unlink()
+    assert agreement.wait_for(str(codes / "post.log.cmd"), polls=2, pause=0.01) is False
+    assert agreement.shared_codes_run(run, polls=0) is None
+    (codes / "run.sp").unlink()
+    assert agreement.shared_codes_run(run, polls=0) is None
+
+
+def test_model_blocks_at_another_word_are_not_used(tmp_path):
+    run, _ = shared_point(tmp_path)
+    model = tmp_path / "spec" / "model" / "tt_freq_1e9"
+    model.mkdir(parents=True)
+    (model / "command.log.cmd").write_text("model\n")
+    (model / "header.spice").write_text(HEADER)
+    (model / "cells.spice").write_text(NETLIST)
+    blocks.save(ideal_parameters(), str(model / "blocks.json"))
+    assert agreement.shared_blocks(run, 6, polls=0)["word"] == 6
+    assert agreement.shared_blocks(run, 7, polls=0) is None
+    (model / "cells.spice").write_text(NETLIST.replace("1k", "2k"))
+    assert agreement.shared_blocks(run, 6, polls=0) is None
+
+
+def test_garbled_model_blocks_fail(tmp_path):
+    run, _ = shared_point(tmp_path)
+    model = tmp_path / "spec" / "model" / "tt_freq_1e9"
+    model.mkdir(parents=True)
+    (model / "command.log.cmd").write_text("model\n")
+    (model / "header.spice").write_text(HEADER)
+    (model / "cells.spice").write_text(NETLIST)
+    (model / "blocks.json").write_text("{not json")
+    with pytest.raises(ModelError, match="not a block-run file"):
+        agreement.shared_blocks(run, 6, polls=0)
