@@ -6,7 +6,8 @@ code on SKY130 at 1.62 to 1.98 V and 0 to 100 C. The harmonic filter, the polyph
 their eight tuning banks, both limiting amplifiers and their shared bias are drawn, and every
 figure below is simulated with those blocks extracted (capacitance only) and the rest as schematics
 with estimated wire loads, from ``signoff run signoff/phase_rotator.toml`` in the clean-clone run of
-``.ci/run`` on commit d6da7ad (SIGNOFF PASS), unless another run is named. The rotate testbench runs
+``.ci/run`` on commit d6da7ad (SIGNOFF PASS), unless another run is named. The runs of commit
+1872075 gave the same figures to five digits. The rotate testbench runs
 the sequencer's RTL in Icarus behind kit output cells simulated as transistors.
 
 Pins
@@ -591,8 +592,11 @@ chose by the testbenches' rule. The limit is 4 deg, and the worst is 2.70 deg at
      - 1.45 / 0.53 (word 3)
      - 1.28 / 0.94 (word 7)
 
-The agreement bench runs the codes testbench and the model at the same corner, word and frequency,
-and takes the largest difference over the 18 codes, fundamental and both edges. The difference is
+The agreement bench compares the codes testbench with the model at the same corner, word and
+frequency, and takes the largest difference over the 18 codes, fundamental and both edges. In a
+sign-off run it reads the codes testbench's waveform and the model bench's block runs at its own
+point, and runs them itself where they are missing or were made on another deck, header, netlist
+or word. The difference is
 0.55 deg at tt, 0.69 deg at ss_cold, 0.79 deg at ss_hot, 0.44 deg at ff_cold and 1.03 deg at
 ff_rc_low_hot (limit 2 deg). At every corner it is largest at code (+1, +0), whose single tree unit
 loads its amplifier less than the model's linear share of the load gives.

@@ -465,6 +465,65 @@ Settled readings over the CPU budget
    reference's return at 0.14 deg at ss_hot, 1.4 GHz (0.087 deg at ss_cold), because the front
    end's slow tail is its I path's DC level and not the clock's start. It was not taken.
 
+   Commit 1872075 took the agreement bench's 27 CPU minutes out and still took 227.3 CPU minutes on
+   8 cores and 223.2 under ``taskset -c 0,1``, in 113.1 minutes. The machine ran slower than on the
+   day of commit d6da7ad: on 2 cores the unchanged codes testbench took 127.3 CPU minutes against
+   106.2 and the model bench 24.7 against 15.2. The model's macro transient at ss_hot, 1.0 GHz took
+   41.8 s after the run on an otherwise idle machine, and 28 s inside the run of d6da7ad. The codes testbench's 30 runs hold 11.3 us of simulated
+   time, whose length the settling of the front end and of each code step sets, at 0.57 to 0.68 CPU
+   seconds a nanosecond on 2 cores. The rest of the run takes about 80 to 96 CPU minutes, so the 140
+   minutes would need a codes testbench near half its length and cuts elsewhere as well. Faster
+   settling by circuit, edges without breakpoints and looser Newton tolerances were tried (entries
+   above) and not taken.
+
+Agreement bench repeated the codes testbench
+   The agreement bench ran the codes deck and the model's block runs again at each corner, about
+   27 CPU minutes of the clean-clone run of commit e5103ba for waveforms and block runs that the
+   codes testbench and the model bench had already made at the same point. It now reads the codes
+   testbench's waveform and the model bench's block runs from their run folders at its point, once
+   their runs have ended, where the header, the netlist's subcircuits, the deck's statements and the
+   word are the same, and runs them itself otherwise. At tt, 1.0 GHz every figure came out the same
+   as from its own runs. In the clean-clone runs of commit 1872075 its five runs took 0.1 minutes in
+   all, and of the 449 values that the macro's configuration printed, four moved in the sixth digit
+   against the run of commit d6da7ad.
+
+Resets for the clock's levels
+   The frontend testbench changed the soft start, the sine and the 800 mVppd square with
+   ``alterparam`` and a reset each. The levels are now DC sources that scale a unit pwl square and a
+   sine in one behavioral source per side, and ``alter`` sets them, so a nominal run makes two resets
+   fewer and a mismatch sample one. The printed figures are the same to every digit, but the time
+   saved is within the machine's spread. With 20 samples and the nominal run at ss_hot, 1.0 GHz,
+   side by side on four cores each, the runs took 389 CPU seconds against 387 before.
+
+Clock edges without breakpoints
+   A clock with tanh-shaped edges of the same slope, in place of the pwl square, cut the codes
+   testbench's time points by 19% and its run time by 11% at tt, 1.0 GHz, where the corners of the
+   pwl had cost about six small steps each. At ss_hot, 1.4 GHz code_settled then read 0.42 deg.
+   Without breakpoints the 20 ps steps slide against the 714 ps period, so the integration error
+   beats with the clock over a few cycles. The clock keeps its pwl corners.
+
+Smaller summing filter coupling
+   Coupling capacitors of half the area settled every code step about 1 to 1.5 ns sooner, and with
+   7 ns instead of 8.5 ns of hold a code the codes testbench would take about 8% less time.
+   code_settled read 0.034 deg at ss_hot, 1.4 GHz against 0.072 deg before, but the swing at
+   ss_cold, 1.4 GHz and 100 C fell from 482.4 to 426.0 mVppd, since the coupling and the second
+   stage's input form a divider, and the worst edge at tt, 1.0 GHz rose from 1.17 to 1.58 deg. It
+   was not taken.
+
+Newton tolerances
+   Looser tolerances (reltol 3e-3, or vntol 1e-5 with abstol 1e-10) cut the codes testbench's
+   transient iterations by 3.6% and 5% over its first 100 ns at tt, 1.0 GHz, where the 20 ps
+   limit on the step, not the tolerances, sets the number of time points. They were not taken.
+
+Time step of the codes testbench
+   The 20 ps step that bounds two thirds of the codes testbench's time points leaves its edges
+   within 0.10 deg of a run at 10 ps at tt, 1.0 GHz and within 0.13 deg at ss_hot, 1.4 GHz, where
+   the worst edge error reads 2.93 deg at 10 ps against 2.87 deg. The fundamental moves by at most
+   0.04 deg, and code_settled falls from 0.072 to 0.044 deg, so part of that reading is the
+   integration's own. A 40 ps step moved edges by up to 0.71 deg. The step stays at 20 ps, which
+   reads the edges to about the 0.1 deg that code_settled holds, and a 10 ps step would double the
+   testbench's cost. Runs of the deck by hand match signoff's only with its ``ngbehavior=hsa``.
+
 Model
 -----
 

@@ -401,11 +401,14 @@ names another run, and the commit after it changed only the figure that rotate_s
      - Bisection word search (four or five ac points instead of sixteen, the same word at all 15
        corner and frequency points), frontend deck ending at the modulator, the sequencer's RTL in
        Icarus in rotate with the search on the macro itself, the tree-weight fault on one model
-       run at tt, 1.0 GHz.
+       run at tt, 1.0 GHz, and the agreement bench reading the codes testbench's waveform and the
+       model bench's block runs at its point.
      - ``.ci/run`` timed in a clean clone on 8 cores and under ``taskset -c 0,1``
-     - Not met. 231.5 CPU minutes and 32.0 minutes on 8 cores, and 210.1 CPU minutes and 106.1
-       minutes under ``taskset -c 0,1`` (commit d6da7ad), since the settled readings lengthened the
-       codes and agreement runs (Testbench time, signoff/pending).
+     - Not met. 227.3 CPU minutes and 32.9 minutes on 8 cores, and 223.2 CPU minutes and 113.1
+       minutes under ``taskset -c 0,1`` (commit 1872075, SIGNOFF PASS), against 231.5 and 210.1
+       before. The agreement bench's 27 CPU minutes are out, while the unchanged benches ran 2 to 62%
+       slower than on the day of commit d6da7ad. The codes testbench's 30 runs take 100 to 130 CPU
+       minutes at the length that settling sets (Testbench time, design notes, signoff/pending).
    * - D5
      - ``ready`` from stage 14 could rise at 150.9 ns after a release that loses its runt first
        edge, and neither testbench showed the lost edge.
@@ -427,84 +430,89 @@ and ``ready_ns`` within 0.26 ns at tt and ss_hot), and the routed sequencer afte
 Testbench time
 --------------
 
-The clean-clone run of ``.ci/run`` on commit e5103ba took 32.0 minutes on 8 cores and 231.5 CPU
-minutes (user and system time of the whole run, build and unit tests included), against about 205
-CPU minutes for commit b215de1. Commit d6da7ad, which changed only the figure of one row, took
-43.3 minutes on six cores and 239.2 CPU minutes, while the same commit ran under ``taskset -c 0,1``
-on the other two cores and took 106.1 minutes and 210.1 CPU minutes (SIGNOFF PASS on every configuration), over the 90
-minutes that a 2-core machine is allowed here. The macro's configuration is held to 140 CPU minutes
-and is not within it (signoff/pending). The time
-per run below is wall time on 8 cores with every core loaded, read from the run folders of the
-e5103ba run, whose sum (229 minutes) is close to the run's CPU time.
+The clean-clone runs of ``.ci/run`` on commit 1872075 took 32.9 minutes and 227.3 CPU minutes on
+8 cores, and 113.1 minutes and 223.2 CPU minutes under ``taskset -c 0,1`` (user and system time of
+the whole run, build and unit tests included), each ending SIGNOFF PASS on every configuration with
+the planted faults caught. The 2-core run was started after the 8-core one had ended, and three
+single-core ngspice runs used other cores during its first 15 minutes and two more for 2 minutes
+later. The macro's configuration is held to 140 CPU minutes and a 2-core machine to 90 minutes,
+and neither holds (signoff/pending). The 2-core run ended 7 minutes inside CI's 120-minute limit.
+
+The minutes below are the wall time of each run folder summed over a testbench's runs, which on a
+loaded machine is close to its CPU time. On 2 cores the four drawn blocks' configurations share
+the cores with the first frontend runs, so those folders hold some waiting. The runs of commit
+d6da7ad were made beside each other, six cores and two, and those of commit 1872075 one after the
+other. The machine's speed moved between the two days. The codes testbench and the model bench did
+the same work in both commits and took 20% and 62% longer on 2 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Runs
-     - Minutes a run
-     - Minutes in all
-     - Commit b215de1
+     - 1872075, 2 cores
+     - 1872075, 8 cores
+     - d6da7ad, 2 cores
    * - codes
      - 30
-     - 3.1 to 5.1
-     - 120.6
-     - 71 (25 runs)
+     - 127.3
+     - 133.5
+     - 106.2
    * - frontend
      - 95
-     - 0.2 to 0.9
-     - 36.7
-     - 28
-   * - agreement
-     - 5
-     - 5.2 to 5.6
-     - 27.4
-     - 24
+     - 42.8
+     - 42.5
+     - 39.6
    * - model
      - 15
-     - 1.0 to 1.5
-     - 19.2
-     - 18
+     - 24.7
+     - 26.3
+     - 15.2
    * - rotate
      - 5
-     - 2.4 to 2.8
-     - 12.9
-     - 35
+     - 12.6
+     - 12.3
+     - 12.3
+   * - agreement
+     - 5
+     - 0.1
+     - 1.7 (waiting)
+     - 22.9
    * - standby
      - 2
-     - 1.4 to 1.6
+     - 3.6
      - 3.0
-     -
-   * - ripple
-     - 2
-     - 1.1
-     - 2.2
-     - new
+     - 2.9
    * - limiting, swing, power
      - 9
-     - 0.2 to 0.4
-     - 2.7
-     -
+     - 3.3
+     - 3.0
+     - 3.0
+   * - ripple
+     - 2
+     - 1.7
+     - 2.3
+     - 1.5
    * - sequencer flow and testbench
      - 2
-     - 0 to 1.5
+     - 1.7
      - 1.5
-     -
+     - 1.8
    * - planted faults of the macro (tree weight, ungated bias, sequencer order)
      - 3
-     - 0 to 1.3
-     - 2.5
-     - 18
+     - 2.6
+     - 3.3
+     - 2.8
    * - analog configurations of the four drawn blocks, with the layout fault
      - 4
-     - 0.2 to 1.6
-     - 2.0
-     -
+     - 7.2
+     - 2.6
+     - 5.8
 
-The codes testbench grew most. Five mismatch samples at ss_hot, 1.4 GHz were added, and each run
-now holds a 60 ns start-up, eight cycles a code and the reference's return, 380 ns at 1.0 GHz
-against 344 ns, and 445 ns at 0.7 GHz against 376 ns. The agreement bench runs the same deck. The
-frontend testbench reads three clock waveforms for 24 ns each on nominal runs. The bisection search,
-the shortened frontend deck, the logic-model sequencer (rotate from about 420 to 107 CPU seconds a
-run at tt) and the tree-weight fault on one model run took about 60 CPU minutes out.
+The agreement bench reads the codes testbench's waveform and the model bench's block runs at its
+point, so it simulates nothing in a sign-off run. On 8 cores it waited about 1.7 minutes in all for
+runs of those benches to end. The frontend testbench changes its clock levels without resets, which
+saved no time that could be told from the machine's spread (design notes). The codes testbench's
+runs hold 444, 379 and 336 ns at 0.7, 1.0 and 1.4 GHz, a 60 ns start-up and 19 segments of 8.5 ns
+and eight cycles, the length that the settling of the front end and of a code step sets.
 

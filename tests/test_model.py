@@ -364,14 +364,22 @@ def test_unfinished_or_missing_codes_run_is_not_used(tmp_path):
     assert agreement.shared_codes_run(run, polls=0) is None
 
 
-def test_model_blocks_at_another_word_are_not_used(tmp_path):
+def model_point(tmp_path):
+    """The agreement's point with a model bench run beside it, its block runs not yet written."""
     run, _ = shared_point(tmp_path)
     model = tmp_path / "spec" / "model" / "tt_freq_1e9"
     model.mkdir(parents=True)
     (model / "command.log.cmd").write_text("model\n")
     (model / "header.spice").write_text(HEADER)
     (model / "cells.spice").write_text(NETLIST)
+    return run, model
+
+
+def test_model_blocks_at_another_word_are_not_used(tmp_path):
+    run, model = model_point(tmp_path)
+    assert agreement.shared_blocks(run, 6, polls=0) is None
     blocks.save(ideal_parameters(), str(model / "blocks.json"))
+    assert not os.path.exists(str(model / "blocks.json.part"))
     assert agreement.shared_blocks(run, 6, polls=0)["word"] == 6
     assert agreement.shared_blocks(run, 7, polls=0) is None
     (model / "cells.spice").write_text(NETLIST.replace("1k", "2k"))
@@ -379,12 +387,7 @@ def test_model_blocks_at_another_word_are_not_used(tmp_path):
 
 
 def test_garbled_model_blocks_fail(tmp_path):
-    run, _ = shared_point(tmp_path)
-    model = tmp_path / "spec" / "model" / "tt_freq_1e9"
-    model.mkdir(parents=True)
-    (model / "command.log.cmd").write_text("model\n")
-    (model / "header.spice").write_text(HEADER)
-    (model / "cells.spice").write_text(NETLIST)
+    run, model = model_point(tmp_path)
     (model / "blocks.json").write_text("{not json")
     with pytest.raises(ModelError, match="not a block-run file"):
         agreement.shared_blocks(run, 6, polls=0)

@@ -24,7 +24,9 @@ filter to the amplifiers is drawn in `layout/front_end.py`.
 
 The table below was written from the report of `.ci/run` in a clean clone of commit d6da7ad, run on
 six of the machine's eight cores (43.3 minutes, beside a timed 2-core run on the other two), which
-ended SIGNOFF PASS with all four planted faults caught.
+ended SIGNOFF PASS with all four planted faults caught. The clean-clone runs of commit 1872075 on
+8 cores and on 2 cores also ended SIGNOFF PASS and printed the same figures, four of their 449
+values moving in the sixth digit.
 
 <!-- results table: written by tools/results_table.py from build/signoff/phase_rotator/report.json -->
 Sign-off verdict of this report: PASS. Figures are worst cases over
