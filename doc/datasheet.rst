@@ -618,13 +618,13 @@ Every code on transistors
    ``make codes-all`` runs the 1020 codes on transistors at tt and 1.0 GHz, in 16 chunks ordered by
    radius and then angle, with 10 ns and four cycles for each code, and runs the model at the same
    corner. The table it writes (doc/records/codes_all_tt_1g0.csv) holds both. On the netlists of
-   commit e95c087, at word 6, no code misses 4 deg on transistors. The worst fundamental error is
-   1.20 deg at (+1, +0), and the worst edge 2.33 deg at (+2, +1). The 243 ring codes (radius 13
-   to 15.3) keep within 0.39 deg in the fundamental and 1.62 deg at their edges. The model differs
-   from the transistors by at most 0.66 deg over every code, fundamental and both edges (at
-   (+1, +0)), with half the codes within 0.22 deg and 95% within 0.44 deg. The reference code
-   (+15, +0), run again at the end of each chunk, came back within 0.006 deg in the fundamental and
-   0.17 deg at its edges, which bounds what the 10 ns segments leave unsettled.
+   commit c263044, at word 6, no code misses 4 deg on transistors. The worst fundamental error is
+   1.17 deg at (+1, +0), and the worst edge 2.05 deg at (+2, +1). The 243 ring codes (radius 13
+   to 15.3) keep within 0.38 deg in the fundamental and 1.38 deg at their edges. The model differs
+   from the transistors by at most 0.55 deg over every code, fundamental and both edges (at
+   (+1, +0)), with half the codes within 0.22 deg and 95% within 0.43 deg. The reference code
+   (+15, +0), run again at the end of each chunk, came back within 0.014 deg in the fundamental and
+   at both edges, which bounds what the 10 ns segments leave unsettled.
 
 Table of 64 phases
    A lane that steps its phase in 64 equal steps can take, for each step k, the ring code whose
@@ -663,9 +663,9 @@ Table of 64 phases
         - 0.27 / -0.30
         - 0.25 / -0.29
 
-   On transistors, the every-code record at tt and 1.0 GHz (commit e95c087, before the summing
-   filter's faster coupling) gives a DNL of 0.31 LSB and an INL of -0.27 LSB, monotonic, against
-   0.31 and -0.24 LSB from the model at the same corner.
+   On transistors, the every-code record at tt and 1.0 GHz (commit c263044) gives a DNL of
+   0.33 LSB and an INL of -0.25 LSB, monotonic, against 0.31 and -0.24 LSB from the model at the
+   same corner.
 
 .. image:: plots/model_codes.png
 
