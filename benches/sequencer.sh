@@ -10,6 +10,16 @@ if [[ ! -d "$SIGNOFF_DIR" ]]; then
   exit 2
 fi
 
+# one lane by default, or the two-lane build
+case ${1:-single} in
+  single) build=wake_sequencer ;;
+  dual) build=wake_sequencer_dual ;;
+  *)
+    echo "usage: sequencer.sh [single|dual]" >&2
+    exit 2
+    ;;
+esac
+
 rtl=${SEQUENCER_RTL:-rtl/wake_sequencer.sv}
 cells=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
@@ -40,5 +50,5 @@ run_bench() {
   }
 }
 
-run_bench wake_sequencer_tb rtl/wake_sequencer_tb.sv failures
-run_bench wake_sequencer_reset_tb rtl/wake_sequencer_reset_tb.sv unknown_outputs
+run_bench "${build}_tb" "rtl/${build}_tb.sv" failures
+run_bench "${build}_reset_tb" "rtl/${build}_reset_tb.sv" unknown_outputs

@@ -12,7 +12,12 @@
  * the tuning search's ac analyses see the enables low and leave Icarus unused
  * for the transient. */
 
+/* ports of wake_sequencer_logic, or of wake_sequencer_dual_logic built with -DDUAL */
+#ifdef DUAL
+enum { Inputs = 3, Outputs = 8 };
+#else
 enum { Inputs = 2, Outputs = 4 };
+#endif
 
 static void idle_step(struct co_info *info)
 {

@@ -32,3 +32,38 @@ module wake_sequencer_logic #(
   );
 
 endmodule
+
+module wake_sequencer_dual_logic #(
+    parameter bit LoseRunt = 1'b1
+) (
+    input  logic [2:0] inputs,
+    output logic [7:0] outputs
+);
+
+  logic pd_a, pd_b, ctl_clk;
+  logic sequencer_pd_a, sequencer_pd_b;
+
+  assign {pd_a, pd_b, ctl_clk} = inputs;
+
+  // lost runt edge, each lane on its own
+  always_latch
+    if (pd_a || !ctl_clk || !LoseRunt) sequencer_pd_a = pd_a;
+
+  always_latch
+    if (pd_b || !ctl_clk || !LoseRunt) sequencer_pd_b = pd_b;
+
+  wake_sequencer_dual sequencer (
+      .pd_a      (sequencer_pd_a),
+      .pd_b      (sequencer_pd_b),
+      .ctl_clk   (ctl_clk),
+      .en_bias   (outputs[7]),
+      .en_filter (outputs[6]),
+      .en_front_a(outputs[5]),
+      .en_back_a (outputs[4]),
+      .ready_a   (outputs[3]),
+      .en_front_b(outputs[2]),
+      .en_back_b (outputs[1]),
+      .ready_b   (outputs[0])
+  );
+
+endmodule

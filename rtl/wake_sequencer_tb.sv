@@ -115,10 +115,10 @@ module wake_sequencer_tb;
     @(posedge ctl_clk);
     #(delay);
     dropping = 1'b1;
-    force dut.clock_gate.X = 1'b0;
+    force dut.sequencer.lanes[0].clock_gate.X = 1'b0;
     pd = 1'b0;
     @(negedge ctl_clk);
-    #(Settle / 2) release dut.clock_gate.X;
+    #(Settle / 2) release dut.sequencer.lanes[0].clock_gate.X;
     dropping = 1'b0;
   endtask
 
