@@ -3,11 +3,13 @@ frontend: quadrature and amplitude at the amplifier outputs
 .include ../circuits/front_end.spice
 
 * the macro up to the modulator, wired as in phase_rotator
-xbias iref en_bias en_front en_back ib_rx ib_amp ib_mod ib_buf vdd 0 bias_gate
+xbias iref en_bias en_front ib_rx ib_filter nbias pbias vdd 0 bias_gate
+xbias_lane nbias pbias en_front en_back ib_amp ib_mod ib_buf vdd 0 bias_lane
 xrx clk_p clk_n rx_p rx_n ib_rx vdd 0 clock_receiver
-xfe rx_p rx_n t3 t2 t1 t0 ip in qp qn ib_amp vdd 0 front_end
+xfe rx_p rx_n t3 t2 t1 t0 ip in qp qn ib_filter ib_amp vdd 0 front_end
 xmod ip in qp qn c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 mod_p mod_n ib_mod vdd 0 vector_modulator
 cw_ib_rx ib_rx 0 15f
+cw_ib_filter ib_filter 0 15f
 cw_ib_amp ib_amp 0 15f
 cw_ib_mod ib_mod 0 15f
 cw_ib_buf ib_buf 0 15f
