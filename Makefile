@@ -1,5 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/rtl/wake_sequencer.spice
+SEQUENCER_DUAL := build/rtl/wake_sequencer_dual.spice
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 
@@ -9,12 +10,12 @@ WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 # the drawn core needs the klayout module: the tool's own python, else the venv's
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all main test clean layout codes-all
+.PHONY: all main test clean layout codes-all dual-sweep
 
-all: $(VENV)/ready $(SEQUENCER) layout
+all: $(VENV)/ready $(SEQUENCER) $(SEQUENCER_DUAL) layout
 
 layout: | $(VENV)/ready
-	$(LAYOUT_PYTHON) layout/front_end.py build/layout doc/plots/front_end_layout.png
+	$(LAYOUT_PYTHON) layout/front_end.py build/layout doc/plots/front_end_layout.png doc/plots/front_end_dual_layout.png
 
 # Debian's python3 refuses pip installs outside a venv (PEP 668)
 $(VENV)/ready: requirements.txt
@@ -22,12 +23,13 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build/rtl/wake_sequencer.json: rtl/wake_sequencer.sv rtl/synth.tcl
+# one lane and two lanes from the same RTL
+$(patsubst %.spice,%.json,$(SEQUENCER) $(SEQUENCER_DUAL)): build/rtl/%.json: rtl/wake_sequencer.sv rtl/synth.tcl
 	mkdir -p build/rtl
-	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
+	TMPDIR=/tmp SEQUENCER_TOP=$* yosys -q -l build/rtl/$*.synth.log -c rtl/synth.tcl
 
-$(SEQUENCER): build/rtl/wake_sequencer.json tools/netlist_to_spice.py $(VENV)/ready
-	$(PYTHON) tools/netlist_to_spice.py build/rtl/wake_sequencer.json -o $@
+$(SEQUENCER) $(SEQUENCER_DUAL): build/rtl/%.spice: build/rtl/%.json tools/netlist_to_spice.py $(VENV)/ready
+	$(PYTHON) tools/netlist_to_spice.py $< -o $@
 
 main: all
 	@echo "main: the rotate testbench at tt and 1.0 GHz, the whole macro woken by its sequencer and"
@@ -80,6 +82,43 @@ doc/records/codes_all_tt_1g0.csv: $(foreach chunk,$(CHUNKS),$(RECORDS)/chunk_$(c
 	mkdir -p doc/records
 	$(PYTHON) tools/codes_all.py collect $(RECORDS)/chunk_*/spec/codes_all_*/*/post.log \
 	  --model $(RECORDS)/model/spec/model/*/model_codes.csv -o $@
+
+# the two-lane rows at the corners that CI leaves out, each run into a folder of its own;
+# about 2 CPU hours, 40 minutes with make -j 8
+DUAL_SWEEP := build/dual_sweep
+DUAL := $(WITH_VENV) signoff sim signoff/phase_rotator_dual.toml
+DUAL_RUNS := frontend_ss_hot frontend_ff_cold frontend_samples_ff_cold lanes_ss_hot lanes_ff_cold \
+  power_ss_hot power_ff_cold standby_ss_hot standby_ff_cold limiting_ff_rc_low_hot
+
+dual-sweep: doc/records/dual_sweep.csv
+
+$(DUAL_SWEEP)/frontend_%/done: | all
+	$(DUAL) frontend --corner $* --at freq=1e9 --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
+	touch $@
+
+$(DUAL_SWEEP)/frontend_samples_ff_cold/done: | all
+	$(DUAL) frontend --corner ff_cold --at freq=1e9 --samples 20 -j 4 --out $(@D) > $(@D).log 2>&1
+	touch $@
+
+$(DUAL_SWEEP)/lanes_%/done: | all
+	$(DUAL) lanes --corner $* --at freq=1e9 --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
+	touch $@
+
+$(DUAL_SWEEP)/power_%/done: | all
+	$(DUAL) power --corner $* --at freq=1.4e9 --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
+	touch $@
+
+$(DUAL_SWEEP)/standby_%/done: | all
+	$(DUAL) standby --corner $* --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
+	touch $@
+
+$(DUAL_SWEEP)/limiting_%/done: | all
+	$(DUAL) limiting --corner $* --at freq=1.4e9 --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
+	touch $@
+
+doc/records/dual_sweep.csv: $(foreach run,$(DUAL_RUNS),$(DUAL_SWEEP)/$(run)/done) tools/dual_sweep.py
+	mkdir -p doc/records
+	$(PYTHON) tools/dual_sweep.py signoff/phase_rotator_dual.toml $(foreach run,$(DUAL_RUNS),$(DUAL_SWEEP)/$(run)) -o $@
 
 clean:
 	rm -rf build spec

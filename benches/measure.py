@@ -348,8 +348,47 @@ def reference_return(table, name, freq, threshold, cycles=4, reference=(15, 0)):
 
 
 def worst_drift(drifts, back):
-    """Largest movement of any window of code_drifts() and of the reference's return, in degrees."""
-    return max(abs(worst(drift)) for drift in [values for _, values in drifts] + [back])
+    """Largest movement of any window of code_drifts() and of the reference's return (None where
+    the run has no return), in degrees."""
+    windows = [values for _, values in drifts] + ([] if back is None else [back])
+    return max(abs(worst(drift)) for drift in windows)
+
+
+RESIDUE = (0, 0)
+
+
+def codes_run(table, threshold):
+    """The codes testbench's waveform without the (0, 0) that closes a nominal run, and whether the
+    run is a mismatch sample, as the deck's mismatch column gives it."""
+    flags = column(table, "mismatch")
+    if not (np.all(flags == flags[0]) and flags[0] in (0.0, 1.0)):
+        raise MeasureError("the mismatch column is neither all 0 nor all 1")
+    sample = bool(flags[0])
+    last = code_segments(table, threshold)[-1]
+    if sample:
+        return table, sample
+    if last[2] != RESIDUE:
+        raise MeasureError(f"the nominal run does not close with {RESIDUE}")
+    keep = column(table, "time") <= last[0]
+    return {name: values[keep] for name, values in table.items()}, sample
+
+
+def codes_run_drifts(table, name, freq, threshold, sample, cycles=4, reference=(15, 0)):
+    """code_drifts() of a codes_run() waveform, which must open with the reference, and the
+    reference's return: its one later window in a nominal run, None in a mismatch run, which
+    stops before it."""
+    drifts = code_drifts(table, name, freq, threshold, cycles)
+    if drifts[0][0] != reference:
+        raise MeasureError(f"the run does not open with the reference code {reference}")
+    windows = long_segments(code_segments(table, threshold), freq, cycles)
+    stops = [stop for _, stop, weights in windows if weights == reference]
+    if sample:
+        if len(stops) != 1:
+            raise MeasureError(f"the mismatch run measures the reference code {reference} {len(stops)} times")
+        return drifts, None
+    if len(stops) != 2:
+        raise MeasureError(f"the run does not return to the reference code {reference} once")
+    return drifts, movement(column(table, "time"), column(table, name), freq, stops[0], stops[1], cycles)
 
 
 def code_phase_errors(phasors, reference=(15, 0)):
@@ -453,6 +492,8 @@ def frontend(folder, freq):
 
 
 def limiting(folder, freq):
+    """Residue figures of each lane's amplifiers; a second lane's columns end in _b, and each
+    figure then holds one value a lane."""
     table = read_table(os.path.join(folder, "limiting.txt"))
     time = column(table, "time")
     stop, cycles = time[-1], int(round(4e-9 * freq))
@@ -461,18 +502,23 @@ def limiting(folder, freq):
         return amplitude_mismatch_db(*(phasor(time, column(table, name), freq, end, cycles) for name in names))
 
     at_filter = mismatch(("filter_i", "filter_q"), stop)
-    at_output = mismatch(("vi", "vq"), stop)
     if abs(at_filter) < 0.05:
         raise MeasureError(f"the word one step off leaves only {at_filter:.3f} dB at the filter")
     earlier = stop - cycles / freq
-    before = abs(mismatch(("vi", "vq"), earlier) / mismatch(("filter_i", "filter_q"), earlier))
-    return {
-        "filter_mismatch_db": at_filter,
-        "output_mismatch_db": at_output,
-        "residue_ratio": abs(at_output / at_filter),
+    filter_before = mismatch(("filter_i", "filter_q"), earlier)
+    lanes = [("vi", "vq")] + ([("vi_b", "vq_b")] if "vi_b" in table else [])
+    figures = {"filter_mismatch_db": [], "output_mismatch_db": [], "residue_ratio": [], "settle_drift": []}
+    for outputs in lanes:
+        at_output = mismatch(outputs, stop)
+        before = abs(mismatch(outputs, earlier) / filter_before)
+        figures["filter_mismatch_db"].append(at_filter)
+        figures["output_mismatch_db"].append(at_output)
+        figures["residue_ratio"].append(abs(at_output / at_filter))
         # how far the ratio moved from the cycles before the measured ones
-        "settle_drift": abs(abs(at_output / at_filter) - before),
-    }
+        figures["settle_drift"].append(abs(abs(at_output / at_filter) - before))
+    if len(lanes) == 1:
+        return {name: values[0] for name, values in figures.items()}
+    return figures
 
 
 def code_label(weights):
@@ -481,14 +527,16 @@ def code_label(weights):
 
 
 def codes(folder, freq, vdd):
-    table = read_table(os.path.join(folder, "codes.txt"))
+    table, sample = codes_run(read_table(os.path.join(folder, "codes.txt")), vdd / 2)
+    # a mismatch run holds the ring and small codes alone
+    expected = 16 if sample else 18
     figures = {}
     phasors = {}
     for name, label in (("vout", "phase_error_deg"), ("vmod", "modulator_phase_error_deg")):
         phasors[name] = code_phasors(table, name, freq, vdd / 2)
         errors = code_phase_errors(phasors[name])
-        if len(errors) < 18:
-            raise MeasureError(f"{len(errors)} codes measured on {name}, 18 expected")
+        if len(errors) != expected:
+            raise MeasureError(f"{len(errors)} codes measured on {name}, {expected} expected")
         for weights, error in sorted(errors.items()):
             if name == "vout":
                 figures[f"code_{code_label(weights)}_deg"] = error
@@ -503,28 +551,27 @@ def codes(folder, freq, vdd):
     figures["edge_error_deg"] = abs(worst(edges.values()))
     figures["ring_edge_error_deg"] = abs(worst(ring))
     figures["small_edge_error_deg"] = abs(worst(small))
-    phasors["vfilter"] = code_phasors(table, "vfilter", freq, vdd / 2)
-    spread = {}
-    for name, values in phasors.items():
-        if (15, 15) not in values or (1, 1) not in values:
-            raise MeasureError(f"codes (15, 15) and (1, 1) are needed on {name}")
-        spread[name] = abs(values[(15, 15)]) / abs(values[(1, 1)])
-    # loss of gain from (1, 1) to (15, 15) after the modulator, at the filter output and at the output
-    figures["makeup_compression_pct"] = 100.0 * (1.0 - spread["vfilter"] / spread["vmod"])
-    figures["compression_pct"] = 100.0 * (1.0 - spread["vout"] / spread["vmod"])
+    if not sample:
+        phasors["vfilter"] = code_phasors(table, "vfilter", freq, vdd / 2)
+        spread = {}
+        for name, values in phasors.items():
+            if (15, 15) not in values or (1, 1) not in values:
+                raise MeasureError(f"codes (15, 15) and (1, 1) are needed on {name}")
+            spread[name] = abs(values[(15, 15)]) / abs(values[(1, 1)])
+        # loss of gain from (1, 1) to (15, 15) after the modulator, at the filter output and at the output
+        figures["makeup_compression_pct"] = 100.0 * (1.0 - spread["vfilter"] / spread["vmod"])
+        figures["compression_pct"] = 100.0 * (1.0 - spread["vout"] / spread["vmod"])
     figures["code_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2)
     figures["ring_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2, ring_only=True)
 
     # settledness of every window and the reference's return, under one figure
-    back = reference_return(table, "vout", freq, vdd / 2)
-    drifts = code_drifts(table, "vout", freq, vdd / 2)
-    if drifts[0][0] != (15, 0):
-        raise MeasureError("the run does not open with the reference code (15, 0)")
-    for weights, drift in drifts[1:-1]:
-        figures[f"drift_{code_label(weights)}_deg"] = worst(drift)
+    drifts, back = codes_run_drifts(table, "vout", freq, vdd / 2, sample)
     figures["reference_drift_deg"] = worst(drifts[0][1])
-    figures["return_drift_deg"] = worst(drifts[-1][1])
-    figures["reference_return_deg"] = worst(back)
+    for weights, drift in drifts[1:]:
+        name = "return_drift_deg" if weights == (15, 0) else f"drift_{code_label(weights)}_deg"
+        figures[name] = worst(drift)
+    if back is not None:
+        figures["reference_return_deg"] = worst(back)
     figures["settle_drift_deg"] = worst_drift(drifts, back)
     return figures
 
@@ -681,7 +728,8 @@ def main(argv):
     else:
         raise MeasureError(f"no bench named {bench}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
 
 
 if __name__ == "__main__":

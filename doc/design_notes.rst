@@ -106,6 +106,54 @@ Start-up step in the I amplifier
    the rotate testbench, where the clock runs before ``pd`` is released, keeps its abrupt start.
    quadrature_band's worst reading at ss_hot, 1.4 GHz fell from 1.85 to 1.50 deg once settled.
 
+Filter buffer biased from a lane's amplifier diode
+   The harmonic filter's 2 mA buffer tail mirrored the amplifier bias diode, which the front enable
+   switches. With a diode in each lane, lane a asleep would switch off the shared filter and take the
+   clock from lane b. The receiver and filter branches of the gate block now follow ``en_filter``,
+   which the sequencer holds high while either lane's chain has enabled its front end, and the
+   buffer tail mirrors a diode of its own (filter_bias, drawn beside the harmonic filter). Each
+   lane's amplifier, modulator and buffer branches sit in a bias_lane unit of their own. The planted
+   fault shared_bias_from_lane wires the shared branches to lane a's front enable again and is caught
+   by one_lane_swing.
+
+Four amplifier loads raise the residue
+   Four amplifier inputs and the drawn tracks of the two-lane core (10 fF on each filter output, 15
+   to 17 fF from the harmonic filter to the polyphase filter) lowered the polyphase filter's output
+   at ff, 1.62 V, 100 C, low R and C and 1.4 GHz from 7.10 to 6.81 mV, and the residue of a word one
+   step off rose from 0.326 to 0.354 (limiting testbench on the two-lane deck), past the
+   specification's 0.333. The residue there follows the level at the filter outputs closely (about
+   0.08 a mV), since the amplifiers barely limit at that crossing. Four changes were simulated on
+   the two-lane deck. The first two rows ran before the drawn tracks were known, with 8 fF on each
+   filter output and 5 fF from the harmonic filter, where the unchanged deck read 6.86 mV and 0.349.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Filter output (mV)
+        - Residue
+      * - filter buffer branch 250, 300 and 400 uA (tail 2.5 to 4 mA)
+        - 7.1, 7.1, 6.9
+        - 0.326, 0.320, 0.334
+      * - receiver branch 150 uA (tail 3 mA), filter buffer 200 uA or 300 uA
+        - 8.50 or 9.31
+        - 0.231 or 0.192
+      * - receiver loads 360 Ohm instead of 300 Ohm
+        - 7.10
+        - 0.327
+      * - receiver branch 125 uA (tail 2.5 mA), filter buffer 200 uA or 175 uA
+        - 7.80 or 7.61
+        - 0.274 or 0.288
+
+   The buffer's gain into the polyphase filter is only 0.53 at 2 mA and 0.57 at 3 mA there, so its
+   own current moves the level little. The receiver's 150 uA branch adds about 1 mA of tail
+   current, which would take the single-lane macro past its 30 mW (estimated from the currents,
+   not simulated). The receiver branch is now 125 uA (2.5 mA tail) and the filter buffer branch 175 uA
+   (1.75 mA tail). The residue reads 0.291 on the two-lane deck and 0.267 in the single-lane macro,
+   held 10% inside the limit by dual_residue_margin and residue_cut_crossed_margin (limiting
+   testbench, ff_rc_low_hot, 1.4 GHz, schematic bias and extracted front end). Active power of the
+   single-lane macro rose from 28.18 to 29.00 mW at tt and 1.4 GHz (power testbench).
+
 Modulator and buffer
 --------------------
 
@@ -305,6 +353,19 @@ Forced clock refused
    Icarus refused ``force`` on ``gated_clk``, a variable driven by a cell's output port. The
    testbench forces the cell's own output, ``clock_gate.X``.
 
+Isolation cell as the shared enable
+   Synthesized for two lanes, the OR of the lanes' stages that drives ``en_bias`` and
+   ``en_filter`` mapped onto lpflow_inputiso1p_1, a low-power isolation cell, and with those cells
+   barred abc chose or2_0. The Yosys script keeps the lpflow, probe and drive-0 cells out of
+   dfflibmap and abc, as the flow's platform does, so the shared enables come from or2_1 cells, the
+   same cell as the logic model's output.
+
+Logic model a clock edge late
+   A comparison deck released lane b while ``ctl_clk`` was high. The gate netlist counted the runt
+   first edge and the logic model, which holds such a release until the clock falls, rose 10 ns
+   later. A deck that compares the two releases ``pd`` in the clock's low phase, where both agree
+   within 0.30 ns over the 17 enable and ready edges of both lanes at tt.
+
 Layout
 ------
 
@@ -364,6 +425,11 @@ Harmonic filter capacitor spacing
 Harmonic filter pole coupling
    Adjacent p and n pole tracks coupled 12.7 to 12.9 fF, which counts twice on a differential pole.
    A vss track runs between the p and n tracks of each row.
+
+Second picture from a destroyed layout
+   ``LayoutView.show_layout`` takes ownership of the layout it shows, so a second view made for the
+   two-lane core's picture failed with "Object has been destroyed". One view writes both pictures,
+   switching its active cell between the cores.
 
 Testbenches
 -----------

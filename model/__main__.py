@@ -10,6 +10,7 @@ import numpy as np
 
 from . import blocks, corners, equations, noise
 from . import table as phase_table
+from .agreement import shared_codes_run
 from .errors import ModelError
 from .rotator import Rotator
 
@@ -52,7 +53,17 @@ def worst(table, key):
 
 def bench():
     run = environment()
-    parameters = blocks.characterize(run["folder"], run["header"], run["netlist"], run["freq"], run["corner"])
+    # The codes testbench's own run at this point holds the macro transient's segments when it ran
+    # the same deck on the same header and netlist. It is not waited for, since signoff may queue
+    # this run ahead of it on the same core.
+    source = shared_codes_run(run, polls=0)
+    codes = None if source is None else blocks.codes_run(source, run["vdd"])
+    parameters = blocks.characterize(run["folder"], run["header"], run["netlist"], run["freq"], run["corner"],
+                                     codes=codes)
+    if parameters["axes_run"] == run["folder"]:
+        print("model: macro transient run here")
+    else:
+        print(f"model: axis segments of the codes testbench's run in {parameters['axes_run']}")
     blocks.save(parameters, os.path.join(run["folder"], "blocks.json"))
     rotator = Rotator(parameters)
     word = parameters["word"]

@@ -11,7 +11,6 @@ from .errors import ModelError
 from .rotator import REFERENCE, Rotator
 
 CODES_DECK = os.path.join(spice.ROOT, "benches", "codes.sp")
-WORD = re.compile(r"^tune_word\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 CELLS_INCLUDE = re.compile(r"^\s*\.include\s+cells\.spice\s*$", re.IGNORECASE)
 
 # a run of the same sign-off that has started is waited for, 240 polls of 5 s
@@ -28,8 +27,18 @@ def sibling(folder, bench):
 
 
 def statements(lines):
-    """Lines that are neither blank nor comments, stripped of their indentation."""
-    return [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    """Lines that are neither blank nor comments, with continuation lines joined, as signoff writes
+    them into a run's deck, and runs of blanks made one."""
+    result = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and result:
+            result[-1] += " " + " ".join([words[0][1:], *words[1:]]).strip()
+        else:
+            result.append(" ".join(words))
+    return result
 
 
 def subcircuits(path):
@@ -147,29 +156,31 @@ def differences(model, transistors):
 def agreement(run):
     folder = run["folder"]
     # the codes testbench's own run at this point serves when it has run the same deck
-    source = shared_codes_run(run)
+    source, log_name = shared_codes_run(run), "run.log"
     if source is None:
         log = spice.run("codes", spice.compose(CODES_DECK, run["header"], run["netlist"]), folder)
-        source = folder
+        source, log_name = folder, "codes.log"
         print("agreement: codes deck run here")
     else:
-        with open(os.path.join(source, "run.log")) as handle:
+        with open(os.path.join(source, log_name)) as handle:
             log = handle.read()
         print(f"agreement: waveform of the codes testbench's run in {source}")
-    match = WORD.findall(log)
+    match = blocks.WORD.findall(log)
     if len(match) != 1:
         raise ModelError("the codes testbench printed no single tune_word")
     word = int(round(float(match[0])))
-    table = measure.read_table(os.path.join(source, "codes.txt"))
-    transistors = transistor_errors(table, run["freq"], run["vdd"])
     threshold = run["vdd"] / 2
-    drift = measure.worst_drift(measure.code_drifts(table, "vout", run["freq"], threshold),
-                                measure.reference_return(table, "vout", run["freq"], threshold))
+    table, sample = measure.codes_run(measure.read_table(os.path.join(source, "codes.txt")), threshold)
+    if sample:
+        raise ModelError(f"the codes testbench's run in {source} is a mismatch sample")
+    transistors = transistor_errors(table, run["freq"], run["vdd"])
+    drift = measure.worst_drift(*measure.codes_run_drifts(table, "vout", run["freq"], threshold, sample))
     if len(transistors) < 16:
         raise ModelError(f"the codes testbench measured {len(transistors)} codes, at least 16 expected")
     parameters = shared_blocks(run, word)
     if parameters is None:
-        parameters = blocks.characterize(folder, run["header"], run["netlist"], run["freq"], run["corner"], word)
+        parameters = blocks.characterize(folder, run["header"], run["netlist"], run["freq"], run["corner"], word,
+                                         codes=blocks.codes_run(source, run["vdd"], log_name))
         print("agreement: block runs made here")
     else:
         print(f"agreement: block runs of the model bench in {sibling(folder, 'model')}")

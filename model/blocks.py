@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 
 import numpy as np
 
@@ -59,6 +60,38 @@ def best_word(parameters):
 
 
 SEGMENTS = ("i", "q", "i_negative", "q_negative", "none")
+# the code of each segment, as the codes testbench also holds them
+SEGMENT_CODES = {"i": (15, 0), "q": (0, 15), "i_negative": (-15, 0), "q_negative": (0, -15), "none": (0, 0)}
+WORD = re.compile(r"^tune_word\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def axes(table, stops, freq, modulator):
+    """What the model reads from a whole-macro transient: the windows of four cycles ending at the
+    stop of each segment in `stops`, on the column `modulator` for the modulator output."""
+    time = measure.column(table, "time")
+    result = {}
+    for code, stop in stops.items():
+        result[f"modulator_{code}"] = pack(harmonics(time, measure.column(table, modulator), freq, stop))
+        for axis in "iq":
+            value = measure.phasor(time, measure.column(table, f"amp_{axis}"), freq, stop, CYCLES)
+            result[f"amplifier_{axis}_in_{code}"] = pack(value)
+    for code in ("i", "q"):
+        result[f"output_{code}"] = pack(harmonics(time, measure.column(table, "vout"), freq, stops[code]))
+    stop = stops["i"]
+    result["polyphase_i_at_word"] = pack(measure.phasor(time, measure.column(table, "poly_i"), freq, stop, CYCLES))
+    result["polyphase_q_at_word"] = pack(measure.phasor(time, measure.column(table, "poly_q"), freq, stop, CYCLES))
+    # two cycles are compared with the two before, within the four read
+    drifts = []
+    for code, stop_at in stops.items():
+        names = ("amp_i", "amp_q") if code == "none" else ("amp_i", "amp_q", modulator)
+        for name in names:
+            drifts.append(measure.phase_drift(time, measure.column(table, name), freq, stop_at, CYCLES // 2))
+    result["settle_drift_deg"] = abs(measure.worst(drifts))
+    window = (time > stop - CYCLES / freq) & (time <= stop)
+    single = measure.column(table, "amp_ip")[window]
+    result["amplifier_high"] = float(np.max(single))
+    result["amplifier_low"] = float(np.min(single))
+    return result
 
 
 def macro(folder, header, netlist, freq, word):
@@ -68,30 +101,33 @@ def macro(folder, header, netlist, freq, word):
     time = measure.column(table, "time")
     if time[-1] < first + 4 * segment - 1e-12:
         raise ModelError("macro_tran stopped early")
+    # the segments hold 6 ns and four cycles
     stops = dict(zip(SEGMENTS, [first + k * segment - GUARD for k in range(5)]))
-    result = {"word": word}
-    for code, stop in stops.items():
-        result[f"modulator_{code}"] = pack(harmonics(time, measure.column(table, "modulator"), freq, stop))
-        for axis in "iq":
-            value = measure.phasor(time, measure.column(table, f"amp_{axis}"), freq, stop, CYCLES)
-            result[f"amplifier_{axis}_in_{code}"] = pack(value)
-    for code in ("i", "q"):
-        result[f"output_{code}"] = pack(harmonics(time, measure.column(table, "vout"), freq, stops[code]))
-    stop = stops["i"]
-    result["polyphase_i_at_word"] = pack(measure.phasor(time, measure.column(table, "poly_i"), freq, stop, CYCLES))
-    result["polyphase_q_at_word"] = pack(measure.phasor(time, measure.column(table, "poly_q"), freq, stop, CYCLES))
-    # the segments hold 6 ns and four cycles, so two cycles are compared with the two before
-    drifts = []
-    for code, stop_at in stops.items():
-        names = ("amp_i", "amp_q") if code == "none" else ("amp_i", "amp_q", "modulator")
-        for name in names:
-            drifts.append(measure.phase_drift(time, measure.column(table, name), freq, stop_at, CYCLES // 2))
-    result["settle_drift_deg"] = abs(measure.worst(drifts))
-    window = (time > stop - CYCLES / freq) & (time <= stop)
-    single = measure.column(table, "amp_ip")[window]
-    result["amplifier_high"] = float(np.max(single))
-    result["amplifier_low"] = float(np.min(single))
-    return result
+    return {"word": word, **axes(table, stops, freq, "modulator")}
+
+
+def codes_run(folder, vdd, log="run.log"):
+    """The waveform and word of a nominal run of the codes testbench, which holds the segments'
+    codes after the same settling or longer."""
+    with open(os.path.join(folder, log)) as handle:
+        words = WORD.findall(handle.read())
+    if len(words) != 1:
+        raise ModelError(f"the codes testbench's run in {folder} printed no single tune_word")
+    table = measure.read_table(os.path.join(folder, "codes.txt"))
+    if np.any(measure.column(table, "mismatch") != 0):
+        raise ModelError(f"the codes testbench's run in {folder} is a mismatch sample")
+    return {"folder": folder, "table": table, "word": int(round(float(words[0]))), "threshold": vdd / 2}
+
+
+def codes_axes(run, freq):
+    """axes() from the first window of each segment's code in a codes_run()."""
+    windows = {weights: stop for stop, weights in
+               measure.measured_windows(run["table"], freq, run["threshold"], CYCLES)}
+    missing = [code for code, weights in SEGMENT_CODES.items() if weights not in windows]
+    if missing:
+        raise ModelError(f"the codes testbench's run in {run['folder']} holds no {', '.join(missing)} segment")
+    stops = {code: windows[weights] for code, weights in SEGMENT_CODES.items()}
+    return {"word": run["word"], **axes(run["table"], stops, freq, "vmod")}
 
 
 def amplifier(folder, header, netlist, freq, level, amplitude):
@@ -150,13 +186,19 @@ def buffer(folder, header, netlist, level):
     return {"buffer_input": list(table[sweep]), "buffer_output": list(measure.column(table, "vout"))}
 
 
-def characterize(folder, header, netlist, freq, corner, word=None):
-    """Every block run at one corner and frequency, as one parameter set."""
+def characterize(folder, header, netlist, freq, corner, word=None, codes=None):
+    """Every block run at one corner and frequency, as one parameter set. A codes_run() at the
+    chosen word stands in for the macro transient."""
     parameters = {"corner": corner, "freq": freq}
     parameters.update(frontend(folder, header, netlist))
     parameters["model_word"] = best_word(parameters)
     chosen = parameters["model_word"] if word is None else word
-    parameters.update(macro(folder, header, netlist, freq, chosen))
+    if codes is not None and codes["word"] == chosen:
+        parameters.update(codes_axes(codes, freq))
+        parameters["axes_run"] = codes["folder"]
+    else:
+        parameters.update(macro(folder, header, netlist, freq, chosen))
+        parameters["axes_run"] = folder
     amplitude = abs(unpack(parameters["polyphase_i_at_word"])[0])
     parameters.update(amplifier(folder, header, netlist, freq, parameters["polyphase_level"], amplitude))
     parameters.update(modulator(folder, header, netlist, parameters["amplifier_high"], parameters["amplifier_low"]))

@@ -27,23 +27,30 @@ def bits_of(weights):
     return bits
 
 
-def code_waveforms(codes, segment, errors, vdd=1.8, freq=FREQ, amplitude=0.2):
-    """An output whose phase follows each code's angle plus a chosen error, codes held in turn."""
+def code_waveforms(codes, segment, errors, vdd=1.8, freq=FREQ, amplitude=0.2, sample=False):
+    """An output whose phase follows each code's angle plus a chosen error, codes held in turn. Code
+    (0, 0) leaves a small residue whose phase wanders."""
     time = np.arange(0, segment * len(codes), STEP)
     index = np.minimum((time // segment).astype(int), len(codes) - 1)
     phase = np.array([math.radians(measure.code_angle_deg(codes[k]) + errors.get(codes[k], 0.0)) for k in index])
-    columns = {"time": time, "vout": amplitude * np.cos(2 * np.pi * freq * time + phase + 0.7)}
+    residue = np.array([codes[k] == (0, 0) for k in index])
+    phase = np.where(residue, 3e9 * time, phase)
+    columns = {"time": time, "vout": np.where(residue, 0.02, 1.0) * amplitude * np.cos(2 * np.pi * freq * time + phase + 0.7)}
     columns["vmod"] = columns["vout"].copy()
     columns["vfilter"] = columns["vout"].copy()
+    columns["mismatch"] = np.full(len(time), 1.0 if sample else 0.0)
     levels = np.array([bits_of(codes[k]) for k in index])
     for position, bit in enumerate(range(9, -1, -1)):
         columns[f"c{bit}"] = vdd * levels[:, position]
     return columns
 
 
-# eighteen codes and the return to the reference that closes the run
+# eighteen codes with the return to the reference, closed by (0, 0)
 DECK = [(15, 0), (13, 8), (8, 13), (0, 15), (-8, 13), (-13, 8), (-15, 0), (-13, -8),
-        (-8, -13), (0, -15), (8, -13), (13, -8), (1, 0), (0, 1), (15, 15), (-15, -15), (1, 1), (-1, -1), (15, 0)]
+        (-8, -13), (0, -15), (8, -13), (13, -8), (1, 0), (0, 1), (15, 15), (-15, -15), (1, 1), (-1, -1), (15, 0),
+        (0, 0)]
+# a mismatch sample: the ring and small codes alone, without the return
+SAMPLE = [weights for weights in DECK[:-2] if weights not in ((15, 15), (-15, -15))]
 
 
 def test_phasor_known_amplitude_and_phase():
@@ -102,7 +109,38 @@ def test_codes_bench_larger_error_of_other_sign_wins(tmp_path):
 
 
 def test_codes_bench_needs_every_code(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(DECK[:10], 10e-9, {}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK[:10] + [(0, 0)], 10e-9, {}))
+    with pytest.raises(measure.MeasureError):
+        measure.codes(str(tmp_path), FREQ, 1.8)
+
+
+def test_codes_bench_reads_a_mismatch_sample_without_the_large_codes(tmp_path):
+    write_table(tmp_path / "codes.txt", code_waveforms(SAMPLE, 10e-9, {(8, 13): -2.5, (0, 1): 3.0}, sample=True))
+    figures = measure.codes(str(tmp_path), FREQ, 1.8)
+    assert abs(figures["ring_edge_error_deg"] - 2.5) < 0.3
+    assert abs(figures["small_edge_error_deg"] - 3.0) < 0.3
+    assert figures["settle_drift_deg"] < 0.02
+    for name in ("compression_pct", "reference_return_deg", "return_drift_deg", "code_15_15_deg"):
+        assert name not in figures
+
+
+def test_codes_bench_refuses_a_run_of_the_wrong_kind(tmp_path):
+    # a nominal run cut before its large codes, a sample that holds them, and a nominal run that
+    # does not close with (0, 0)
+    for codes, sample in ((SAMPLE, False), (DECK[:-1], True), (DECK[:-1], False)):
+        write_table(tmp_path / "codes.txt", code_waveforms(codes, 10e-9, {}, sample=sample))
+        with pytest.raises(measure.MeasureError):
+            measure.codes(str(tmp_path), FREQ, 1.8)
+
+
+def test_codes_bench_needs_one_kind_of_run(tmp_path):
+    columns = code_waveforms(DECK, 10e-9, {})
+    columns["mismatch"][-10:] = 1.0
+    write_table(tmp_path / "codes.txt", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.codes(str(tmp_path), FREQ, 1.8)
+    del columns["mismatch"]
+    write_table(tmp_path / "codes.txt", columns)
     with pytest.raises(measure.MeasureError):
         measure.codes(str(tmp_path), FREQ, 1.8)
 
@@ -188,6 +226,27 @@ def test_limiting_ratio_and_its_sign(tmp_path):
     assert abs(figures["residue_ratio"] - 0.294 / 1.584) < 0.01
 
 
+def test_limiting_reads_each_lane(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    wave = lambda amplitude, phase: amplitude * np.cos(2 * np.pi * FREQ * time + math.radians(phase))
+    write_table(tmp_path / "limiting.txt", {"time": time, "filter_i": wave(0.10, 0), "filter_q": wave(0.12, 90),
+                                            "vi": wave(0.30, 10), "vq": wave(0.29, 100),
+                                            "vi_b": wave(0.30, 10), "vq_b": wave(0.33, 100)})
+    figures = measure.limiting(str(tmp_path), FREQ)
+    assert abs(figures["residue_ratio"][0] - 0.294 / 1.584) < 0.01
+    assert abs(figures["residue_ratio"][1] - 0.828 / 1.584) < 0.01
+    assert abs(figures["output_mismatch_db"][1] - 0.828) < 0.01
+
+
+def test_limiting_refuses_half_a_lane(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    wave = lambda amplitude, phase: amplitude * np.cos(2 * np.pi * FREQ * time + math.radians(phase))
+    write_table(tmp_path / "limiting.txt", {"time": time, "filter_i": wave(0.10, 0), "filter_q": wave(0.12, 90),
+                                            "vi": wave(0.30, 10), "vq": wave(0.29, 100), "vi_b": wave(0.30, 10)})
+    with pytest.raises(measure.MeasureError):
+        measure.limiting(str(tmp_path), FREQ)
+
+
 def test_limiting_needs_a_residue_at_the_filter(tmp_path):
     time = np.arange(0, 10e-9, STEP)
     same = 0.1 * np.cos(2 * np.pi * FREQ * time)
@@ -270,7 +329,7 @@ def test_codes_bench_reference_without_edges_fails(tmp_path):
 
 
 def test_codes_bench_needs_the_small_codes(tmp_path):
-    write_table(tmp_path / "codes.txt", code_waveforms(DECK[:16] + [(2, 2), (-2, -2), (15, 0)], 10e-9, {}))
+    write_table(tmp_path / "codes.txt", code_waveforms(DECK[:16] + [(2, 2), (-2, -2), (15, 0), (0, 0)], 10e-9, {}))
     with pytest.raises(measure.MeasureError):
         measure.codes(str(tmp_path), FREQ, 1.8)
 

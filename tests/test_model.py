@@ -337,6 +337,19 @@ def test_codes_run_of_the_same_deck_is_used(tmp_path):
     assert agreement.shared_codes_run(run, polls=0) == str(codes)
 
 
+def test_codes_run_with_its_continuation_lines_joined_is_used(tmp_path):
+    body = spice.expand(agreement.CODES_DECK, {"stage"})[1:]
+    assert any(line.startswith("+") for line in body)
+    joined = []
+    for line in body:
+        if line.startswith("+"):
+            joined[-1] += "  " + line[1:].strip()
+        else:
+            joined.append(line)
+    run, codes = shared_point(tmp_path, deck_lines=joined)
+    assert agreement.shared_codes_run(run, polls=0) == str(codes)
+
+
 def test_codes_run_on_another_header_is_not_used(tmp_path):
     run, _ = shared_point(tmp_path, header=HEADER.replace("1.8", "1.62"))
     assert agreement.shared_codes_run(run, polls=0) is None
@@ -391,3 +404,72 @@ def test_garbled_model_blocks_fail(tmp_path):
     (model / "blocks.json").write_text("{not json")
     with pytest.raises(ModelError, match="not a block-run file"):
         agreement.shared_blocks(run, 6, polls=0)
+
+
+# the model's axis segments from the codes testbench's run
+
+AXIS_CODES = [(15, 0), (0, 15), (-15, 0), (0, -15), (15, 15), (0, 0)]
+
+
+def codes_folder(tmp_path, codes=AXIS_CODES, sample=0.0, log="tune_word = 6.0000000000e+00\n"):
+    """A codes run whose modulator output has its own amplitude in each segment, 10 ns a code."""
+    step, segment, freq = 5e-12, 10e-9, 1e9
+    time = np.arange(0, segment * len(codes), step)
+    index = np.minimum((time // segment).astype(int), len(codes) - 1)
+    carrier = np.cos(2 * np.pi * freq * time)
+    columns = {"time": time, "vout": carrier, "vmod": 0.01 * (index + 1) * carrier, "vfilter": carrier,
+               "amp_i": carrier, "amp_q": -np.sin(2 * np.pi * freq * time), "amp_ip": 1.2 + 0.1 * carrier,
+               "poly_i": 0.02 * carrier, "poly_q": 0.03 * carrier, "mismatch": np.full(len(time), sample)}
+    numbers = np.array([equations.code_of(codes[k]) for k in index])
+    for bit in range(10):
+        columns[f"c{bit}"] = 1.8 * ((numbers >> bit) & 1)
+    names = list(columns)
+    with open(tmp_path / "codes.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    (tmp_path / "run.log").write_text(log)
+    return str(tmp_path)
+
+
+def test_codes_axes_read_each_segment_of_its_code(tmp_path):
+    run = blocks.codes_run(codes_folder(tmp_path), 1.8)
+    assert run["word"] == 6
+    parameters = blocks.codes_axes(run, 1e9)
+    for code, weights in blocks.SEGMENT_CODES.items():
+        expected = 0.01 * (AXIS_CODES.index(weights) + 1)
+        assert abs(blocks.unpack(parameters[f"modulator_{code}"])[0]) == pytest.approx(expected, rel=1e-3)
+    assert abs(blocks.unpack(parameters["polyphase_q_at_word"])[0]) == pytest.approx(0.03, rel=1e-3)
+    assert parameters["amplifier_high"] == pytest.approx(1.3, abs=1e-3)
+    assert parameters["settle_drift_deg"] < 1e-3
+
+
+def test_codes_axes_need_every_segment(tmp_path):
+    run = blocks.codes_run(codes_folder(tmp_path, codes=AXIS_CODES[:-1]), 1.8)
+    with pytest.raises(ModelError, match="none"):
+        blocks.codes_axes(run, 1e9)
+
+
+@pytest.mark.parametrize("sample, log", [(1.0, "tune_word = 6\n"), (0.0, "no word\n"),
+                                         (0.0, "tune_word = 6\ntune_word = 7\n")])
+def test_codes_run_refuses_a_sample_or_a_log_without_one_word(tmp_path, sample, log):
+    with pytest.raises(ModelError):
+        blocks.codes_run(codes_folder(tmp_path, sample=sample, log=log), 1.8)
+
+
+@pytest.mark.parametrize("word, source", [(6, "codes"), (5, "macro")])
+def test_codes_run_stands_in_for_the_macro_transient_at_its_word(tmp_path, monkeypatch, word, source):
+    run = blocks.codes_run(codes_folder(tmp_path), 1.8)
+    ideal = ideal_parameters()
+    monkeypatch.setattr(blocks, "frontend", lambda *arguments: {
+        key: ideal[key] for key in ("polyphase_i", "polyphase_q", "amplifier_i", "amplifier_q")} | {
+        "polyphase_level": 0.3})
+    monkeypatch.setattr(blocks, "macro", lambda folder, header, netlist, freq, chosen: {
+        **blocks.codes_axes(run, freq), "word": chosen, "settle_drift_deg": -1.0})
+    for name in ("amplifier", "modulator", "buffer"):
+        monkeypatch.setattr(blocks, name, lambda *arguments: {})
+    monkeypatch.setattr(blocks, "after", lambda *arguments: {"filter_level": 0.9})
+    parameters = blocks.characterize("here", "header", "netlist", 1e9, "tt", word, codes=run)
+    assert parameters["word"] == word
+    assert (parameters["axes_run"] == run["folder"]) == (source == "codes")
+    assert (parameters["settle_drift_deg"] == -1.0) == (source == "macro")

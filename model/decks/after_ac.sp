@@ -1,6 +1,10 @@
 model after_ac: summing filter and buffer at every word, harmonics one to fifteen
 .include blocks.inc
 
+* Every operating point of this deck fails the direct Newton iteration and ends in gmin stepping,
+* so it starts there. The printed figures are the same to every digit.
+.options noopiter
+
 rrx vdd ib_rx 10k
 ramp vdd ib_amp 10k
 

@@ -3,6 +3,10 @@ model frontend_ac: polyphase transfer at every tuning word
 .include ../../circuits/front_end.spice
 .include ../../circuits/phase_rotator.spice
 
+* Every operating point of this deck fails the direct Newton iteration and ends in gmin stepping,
+* so it starts there. The printed figures are the same to every digit.
+.options noopiter
+
 xdut vdd 0 clk_p clk_n t3 t2 t1 t0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 iref en_bias en_front en_back out_p out_n phase_rotator
 ven_bias en_bias 0 {vdd}
 ven_front en_front 0 {vdd}
