@@ -93,26 +93,32 @@ DUAL_RUNS := frontend_ss_hot frontend_ff_cold frontend_samples_ff_cold lanes_ss_
 dual-sweep: doc/records/dual_sweep.csv
 
 $(DUAL_SWEEP)/frontend_%/done: | all
+	mkdir -p $(DUAL_SWEEP)
 	$(DUAL) frontend --corner $* --at freq=1e9 --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
 	touch $@
 
 $(DUAL_SWEEP)/frontend_samples_ff_cold/done: | all
+	mkdir -p $(DUAL_SWEEP)
 	$(DUAL) frontend --corner ff_cold --at freq=1e9 --samples 20 -j 4 --out $(@D) > $(@D).log 2>&1
 	touch $@
 
 $(DUAL_SWEEP)/lanes_%/done: | all
+	mkdir -p $(DUAL_SWEEP)
 	$(DUAL) lanes --corner $* --at freq=1e9 --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
 	touch $@
 
 $(DUAL_SWEEP)/power_%/done: | all
+	mkdir -p $(DUAL_SWEEP)
 	$(DUAL) power --corner $* --at freq=1.4e9 --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
 	touch $@
 
 $(DUAL_SWEEP)/standby_%/done: | all
+	mkdir -p $(DUAL_SWEEP)
 	$(DUAL) standby --corner $* --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
 	touch $@
 
 $(DUAL_SWEEP)/limiting_%/done: | all
+	mkdir -p $(DUAL_SWEEP)
 	$(DUAL) limiting --corner $* --at freq=1.4e9 --samples 0 -j 1 --out $(@D) > $(@D).log 2>&1
 	touch $@
 

@@ -5,8 +5,10 @@
 
 * bias
 * Each lane takes the shared gate lines through about 7 kohm and 0.5 pF of its own, which keep
-* the charge that its switched branches move at a wake or sleep off the other lane. With the
-* lines joined directly the resting lane's edges moved 0.8 deg, and 0.14 deg with the filters.
+* the charge that its switched branches move at a wake or sleep off the other lane. With source
+* switches on joined lines the resting lane's edges moved 15.9 deg, and 0.6 deg with drain
+* switches and these filters. More resistance or decoupling on the shared lines slows the wake-up,
+* since only the 50 uA reference charges them.
 xr_nbias nbias lane_nbias vss sky130_fd_pr__res_high_po w=0.35 l=7
 xc_lane_nbias lane_nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xr_pbias pbias lane_pbias vss sky130_fd_pr__res_high_po w=0.35 l=7
@@ -46,10 +48,6 @@ cw_filter_n filter_n vss 6f
 
 * shared bias, on while either lane's front enable is
 xbias iref en_bias en_filter ib_rx ib_filter nbias pbias vdd vss bias_gate
-* 5 pF on each shared gate line, so a lane's wake or sleep moves the receiver, the filter
-* buffer and the other lane's branches by a few mV instead of tens
-xc_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc_pbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * shared clock path
 xrx clk_p clk_n rx_p rx_n ib_rx vdd vss clock_receiver

@@ -154,6 +154,50 @@ Four amplifier loads raise the residue
    testbench, ff_rc_low_hot, 1.4 GHz, schematic bias and extracted front end). Active power of the
    single-lane macro rose from 28.18 to 29.00 mW at tt and 1.4 GHz (power testbench).
 
+One lane pulls the other through the shared bias
+   In the first two-lane run the resting lane's edges moved by up to 15.6 deg while the other lane
+   slept and woke (lanes testbench, tt, 1.0 GHz). The lane branches were switched at their
+   sources, so each wake or sleep moved the channel charge of their mirrors onto the shared gate
+   lines. nbias moved 64 mV and pbias 90 mV, the receiver and filter currents followed, and the
+   receiver's gate level carried the step for about 15 ns. A short deck with lane b at rest while
+   lane a sleeps and wakes (tt, 1.0 GHz, both edges) gave these pulls:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Largest pull (deg)
+      * - none
+        - 15.9
+      * - lane branches switched at their drains
+        - 3.5 (rising edges only)
+      * - 5 pF on nbias and on pbias
+        - 1.1 (rising edges only)
+      * - both
+        - 0.69
+      * - both, with nmos drain switches wide enough to keep the mirrors' headroom
+        - 0.80
+      * - the same, each lane taking the gate lines through 7 kohm and 0.5 pF
+        - 0.14
+      * - drain switches and 7 kohm taps, without the 5 pF (taken)
+        - 0.62
+      * - drain switches and 20 kohm taps, without the 5 pF
+        - 0.26
+
+   The 5 pF left the shared lines to charge from the 50 uA reference diode alone. In the lanes
+   testbench both lanes came up only 210 and 270 ns after their release, and a deck with the
+   sequencer's enable timing showed nbias within 1% of its final value only after 187 ns. Without
+   them nbias settles 90 ns after the release and the output is within 1 dB and 5 deg about 105 ns
+   after it. The 20 kohm taps brought that to about 135 ns, too close to ``ready`` at 140 ns. The
+   lanes take 7 kohm and 0.5 pF, with no decoupling on the shared lines.
+
+   A reference diode in each lane, fed from the shared diode through a drain-switched copy, gave
+   1.6 deg on rising edges without the decoupling and was not taken. The first drain switches, an
+   8 um nfet and pmos switches with their gates at vss, left the amplifier branch 27 mV short of headroom and
+   the lane 0.17 mA short. The amplifier branch now has a 32 um switch and the modulator and
+   buffer branches nfet switches, which restored 28.97 mW in the single-lane macro (power
+   testbench, tt, 1.4 GHz).
+
 Modulator and buffer
 --------------------
 
@@ -619,4 +663,22 @@ Jitter of the front end
    1 MHz, so their own noise referred back through it grows without bound. The estimate takes the
    noise at the amplifier inputs instead, where the signal is still a 35 mVppd sine, over the slope
    of that sine. The amplifiers' own noise is not in the estimate.
+
+Model read before the front end settled
+   The model's own macro transient read code (15, 0) 19 ns after its start. At ss_hot, 1.4 GHz
+   the transistor output's edges were still 0.47 and 1.33 deg from their final values there, which
+   the two-cycle model_settled figure (0.037 deg) did not show. The model now reads its five axis
+   segments from the settled windows of the codes testbench's run at the same point, word, header
+   and netlist, which ends with code (0, 0) for that purpose, and runs its own transient only where
+   no such run exists. phase_error_deg at ss_hot, 1.4 GHz moved from 2.664 to 1.952 deg.
+
+Reuse missed on a continued line
+   signoff joins a deck's continuation lines in the run.sp that it writes, so a codes deck with a
+   ``+`` line never matched its own statements and the model ran its own transient. The
+   comparison joins them too.
+
+Model waited on a run queued behind it
+   Under ``signoff sim`` with ``-j 1`` the model bench was started before the codes testbench and
+   would have waited 20 minutes for a run that could not start. The model does not wait for the
+   codes run, and the agreement bench, which runs after both, still waits for a started one.
 

@@ -10,14 +10,15 @@ weights. A summing filter of three poles on the same tuning word, with AC-couple
 the staircase sum into a clock whose zero crossings sit on the code angle, and a degenerated CML
 buffer drives the lane's sampling latch. A gated bias mirrors the reference current, and a
 SystemVerilog sequencer wakes the blocks in order after `pd` falls. The front end from the harmonic
-filter to the amplifiers is drawn in `layout/front_end.py`.
+filter to the amplifiers is drawn with klayout.db in `layout/`, a file a block. A two-lane macro
+that shares the receiver and both filters is described under Two lanes.
 
 ```
  clk_p/n -> clock_receiver -> harmonic_filter -> polyphase_filter -+-> limiting_amplifier I -+-> vector_modulator -> summing_filter -> output_buffer -> out_p/n
                               (2 tuned poles,    (RC-CR)           +-> limiting_amplifier Q -+     ^ code[9:0]     (3 tuned poles,
                                buffer)                                  amplifier_bias                              2 gain stages)
                               8 x tuning_bank, 6 x pfet_tuning_bank <- tune[3:0]
- iref -> bias_gate -> ib_rx, ib_amp, ib_mod, ib_buf          pd, ctl_clk -> wake_sequencer -> en_bias, en_front, en_back, ready
+ iref -> bias_gate -> ib_rx, ib_filter, bias_lane -> ib_amp, ib_mod, ib_buf     pd, ctl_clk -> wake_sequencer -> en_bias, en_front, en_back, ready
 ```
 
 ## Results
@@ -90,6 +91,7 @@ the corners and samples of each row, from `signoff run signoff/phase_rotator.tom
 |---|---|
 | `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner and 1.0 GHz, printing its figures (about 2 minutes) |
 | `make test` | builds everything, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` |
+| `make -j 8 dual-sweep` | runs the two-lane testbenches at ss_hot and ff_cold, the two-lane quadrature and amplitude with 20 mismatch samples at ff_cold, and the residue at ff_rc_low_hot, 1.4 GHz, and writes every row's figure with its limit to doc/records/dual_sweep.csv |
 | `make -j 8 codes-all` | runs every one of the 1020 codes on transistors at tt and 1.0 GHz in 16 chunks, runs the model at the same corner, and writes both to doc/records/codes_all_tt_1g0.csv (about 3.7 CPU hours, 33 minutes with `-j 8`) |
 | `python3 -m model errors BLOCKS --corner NAME [--word W] [--code C]` | phase and amplitude error of every code, or of the codes given, from the block runs that the model bench saved in its run folder (blocks.json) |
 | `python3 -m model table [--blocks BLOCKS --corner NAME [--word W] \| --record CSV]` | the table of 64 equally spaced phases built from the ring codes, with its DNL, INL and monotonicity, ideal, from the model's block runs or from the every-code record |
@@ -127,16 +129,17 @@ kit output cells simulated as transistors (benches/sequencer_logic.inc).
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit per block, and the levels above (front_end, phase_rotator) |
-| layout/ | the klayout.db script of the drawn front end, which `make layout` runs into build/layout |
-| rtl/ | the wake-up sequencer, its Yosys script and its two Icarus testbenches |
+| circuits/ | one hand-written SPICE subcircuit per block, and the levels above (front_end, phase_rotator, phase_rotator_dual) |
+| layout/ | the klayout.db drawing of each drawn block, its primitives, both cores and the track report of the two-lane core; `make layout` runs layout/front_end.py into build/layout |
+| rtl/ | the wake-up sequencer for any number of lanes, its Yosys script, its logic-model wrappers and the Icarus testbenches of the one-lane and two-lane builds |
+| flow/ | the stock OpenROAD flow settings and timing scripts of the one-lane and two-lane sequencers |
 | benches/ | ngspice testbenches, the lane latch, the tuning-word search, the measurement script and the sequencer's testbench script |
 | model/ | the Python model of the rotator, its block decks and its two command benches (model, agreement) |
 | records/ | the configuration of `make codes-all`, whose decks tools/codes_all.py writes |
-| signoff/ | the sign-off configuration of the macro, the configurations of the drawn blocks, the locked limits and the pending list |
-| tools/ | the netlist writer for the sequencer, the writer of the codes-all decks and table, and the writers of the results table and the datasheet plots |
+| signoff/ | the sign-off configurations of the macro and of the two-lane macro, the configurations of the drawn blocks, the locked limits and the pending list |
+| tools/ | the netlist writer for the sequencer, the writer of the codes-all decks and table, the writer of the two-lane sweep record, and the writers of the results table and the datasheet plots |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | datasheet, design notes and the design review; doc/plots is written by tools/plots.py and `make layout`, doc/records by `make codes-all` |
+| doc/ | datasheet, design notes and the design review; doc/plots is written by tools/plots.py and `make layout`, doc/records by `make codes-all` and `make dual-sweep` |
 
 ## Tools
 
