@@ -66,3 +66,14 @@ def test_rst_keeps_every_cell():
     markdown = "preface\n\n| Row | Limit |\n|---|---|\n| swing | min 300 |\n| model | |"
     assert results_table.rst(markdown).splitlines()[3:] == [
         "   * - Row", "     - Limit", "   * - swing", "     - min 300", "   * - model", "     -"]
+
+
+def test_another_configuration_names_itself_and_its_rows(tmp_path):
+    config = tmp_path / "dual.toml"
+    config.write_text('[[spec]]\nname = "dual_power"\nfigure = "power.dual_mw"\nmax = 50\nunit = "mW"\n')
+    rows = results_table.config_rows(str(config))
+    assert list(rows) == ["dual_power"]
+    items = [{"name": "dual_power", "status": "pass", "text": "48.9 mW (at most 50) at tt freq=1400000000.0"}]
+    lines = results_table.table(report(items), rows, {"dual:spec:dual_power": "open"}, name="dual").splitlines()
+    assert "`signoff run signoff/dual.toml`" in lines[1]
+    assert "| met, pending |" in next(line for line in lines if line.startswith("| dual_power"))

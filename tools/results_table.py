@@ -2,7 +2,7 @@
 """Write the results table of README.md from a sign-off report.
 
 Usage: python3 tools/results_table.py [REPORT] [README]
-       python3 tools/results_table.py --rst [REPORT]
+       python3 tools/results_table.py --rst [REPORT] [CONFIG]
 
 The table goes between the two marker comments of the README's Results section; with --rst the same
 rows are printed as an RST list-table for the datasheet. Each row of the
@@ -78,7 +78,7 @@ def table(report, rows, pending, name="phase_rotator", drawn=()):
     notes = checks["spec"].get("notes", [])
     lines = [
         f"Sign-off verdict of this report: {report.get('verdict', 'unknown')}. Figures are worst cases over",
-        "the corners and samples of each row, from `signoff run signoff/phase_rotator.toml`.",
+        f"the corners and samples of each row, from `signoff run signoff/{name}.toml`.",
         "",
         "| Row | Limit | Worst result | Where | Status | From |",
         "|---|---|---|---|---|---|",
@@ -123,13 +123,22 @@ def rst(markdown):
     return "\n".join(lines)
 
 
+def config_rows(config):
+    """Rows of a configuration and of the files that it includes."""
+    with open(config, "rb") as handle:
+        included = tomllib.load(handle).get("include", [])
+    return load_rows(([included] if isinstance(included, str) else list(included)) + [config])
+
+
 def main(argv):
     if len(argv) > 1 and argv[1] == "--rst":
         report_path = argv[2] if len(argv) > 2 else "build/signoff/phase_rotator/report.json"
+        config = argv[3] if len(argv) > 3 else "signoff/phase_rotator.toml"
         with open(report_path) as handle:
             report = json.load(handle)
-        rows = load_rows(["signoff/phase_rotator.limits.toml", "signoff/phase_rotator.toml"])
-        print(rst(table(report, rows, pending_keys("signoff/pending"), drawn=drawn_cells("signoff/phase_rotator.toml"))))
+        name = config.rsplit("/", 1)[-1].removesuffix(".toml")
+        print(rst(table(report, config_rows(config), pending_keys("signoff/pending"), name=name,
+                        drawn=drawn_cells(config))))
         return
     report_path = argv[1] if len(argv) > 1 else "build/signoff/phase_rotator/report.json"
     readme_path = argv[2] if len(argv) > 2 else "README.md"
