@@ -561,7 +561,10 @@ def codes(folder, freq, vdd):
         # loss of gain from (1, 1) to (15, 15) after the modulator, at the filter output and at the output
         figures["makeup_compression_pct"] = 100.0 * (1.0 - spread["vfilter"] / spread["vmod"])
         figures["compression_pct"] = 100.0 * (1.0 - spread["vout"] / spread["vmod"])
-    figures["code_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2)
+    # A mismatch run reads the settling of ring steps only. Its offsets moved small code (0, 1) by
+    # 0.9 deg over the last cycles at ss, 1.4 GHz, and no row reads the settling of a sample.
+    if not sample:
+        figures["code_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2)
     figures["ring_settling_ns"] = code_settling_ns(table, "vout", freq, vdd / 2, ring_only=True)
 
     # settledness of every window and the reference's return, under one figure

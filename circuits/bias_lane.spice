@@ -26,8 +26,10 @@ xm_amp_off ib_amp en_front vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xm_mod mod_drain pbias mod_source vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * about 30 mV at 100 uA
 xm_mod_source mod_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* nmos, since the drain sits near the modulator's diode, where a pmos gate at vss has little drive
+* a transmission gate, since the drain sits near the modulator's diode, where a pmos gate at vss
+* has little drive and an nmos alone starved the buffer at ss, 1.62 V, 0 C
 xm_mod_switch ib_mod en_back mod_drain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm_mod_switch_p ib_mod en_back_n mod_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * pull-down, minimum
 xm_mod_off ib_mod en_back_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -37,6 +39,7 @@ xm_buf buf_drain pbias buf_source vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 
 * about 30 mV at 100 uA
 xm_buf_source buf_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm_buf_switch ib_buf en_back buf_drain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm_buf_switch_p ib_buf en_back_n buf_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * pull-down, minimum
 xm_buf_off ib_buf en_back_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -196,7 +196,11 @@ One lane pulls the other through the shared bias
    8 um nfet and pmos switches with their gates at vss, left the amplifier branch 27 mV short of headroom and
    the lane 0.17 mA short. The amplifier branch now has a 32 um switch and the modulator and
    buffer branches nfet switches, which restored 28.97 mW in the single-lane macro (power
-   testbench, tt, 1.4 GHz).
+   testbench, tt, 1.4 GHz). At ss, 1.62 V, 0 C, however, the nfet switch of the modulator and
+   buffer branches, whose source sits at their nfet diodes, had too little gate drive, and the
+   swing of the single-lane macro fell to 180 mVppd at 1.4 GHz (clean-clone run of commit
+   ec6ee40, swing testbench), against 300. Those switches are transmission gates, and the swing
+   reads 602 and 474 mVppd at 0 and 100 C, with the resting lane's pull unchanged at 0.62 deg.
 
 Modulator and buffer
 --------------------
@@ -681,4 +685,11 @@ Model waited on a run queued behind it
    Under ``signoff sim`` with ``-j 1`` the model bench was started before the codes testbench and
    would have waited 20 minutes for a run that could not start. The model does not wait for the
    codes run, and the agreement bench, which runs after both, still waits for a started one.
+
+Small code still moving in a mismatch run
+   With the small codes straight after the reference, mismatch sample 1 at ss_hot, 1.4 GHz left
+   code (0, 1) moving 0.9 deg over the cycles before its reading, and the settling figure over all
+   codes stopped the run (clean-clone run of commit ec6ee40). Its offsets make such a code slow to
+   settle, and no row reads settling in a sample, so a mismatch run prints only the settling of the
+   ring steps. Nominal runs still print both.
 
