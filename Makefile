@@ -84,7 +84,7 @@ doc/records/codes_all_tt_1g0.csv: $(foreach chunk,$(CHUNKS),$(RECORDS)/chunk_$(c
 	  --model $(RECORDS)/model/spec/model/*/model_codes.csv -o $@
 
 # the two-lane rows at the corners that CI leaves out, each run into a folder of its own;
-# about 2 CPU hours, 40 minutes with make -j 8
+# the two lanes runs are the longest, about 25 CPU minutes each alone
 DUAL_SWEEP := build/dual_sweep
 DUAL := $(WITH_VENV) signoff sim signoff/phase_rotator_dual.toml
 DUAL_RUNS := frontend_ss_hot frontend_ff_cold frontend_samples_ff_cold lanes_ss_hot lanes_ff_cold \

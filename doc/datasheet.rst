@@ -5,10 +5,13 @@ The macro rotates a 0.7 to 1.4 GHz differential clock through 360 degrees under 
 code on SKY130 at 1.62 to 1.98 V and 0 to 100 C. The harmonic filter, the polyphase filter with
 their eight tuning banks, both limiting amplifiers and their shared bias are drawn, and every
 figure below is simulated with those blocks extracted (capacitance only) and the rest as schematics
-with estimated wire loads, from ``signoff run signoff/phase_rotator.toml`` in the clean-clone run of
-``.ci/run`` on commit d6da7ad (SIGNOFF PASS), unless another run is named. The runs of commit
-1872075 gave the same figures to five digits. The rotate testbench runs
-the sequencer's RTL in Icarus behind kit output cells simulated as transistors.
+with estimated wire loads. The Performance table and the Two lanes section are from ``signoff run``
+in the clean-clone run of ``.ci/run`` on commit ec6ee40, which ended SIGNOFF FAIL on the swing at
+ss_cold, 0 C (180.4 mVppd) and on one stopped mismatch run of the codes testbench. Commit 7cacb61
+mends both (README, Results). Figures in the text that name no run are from the clean-clone run of
+commit d6da7ad (SIGNOFF PASS), the macro before the second lane, whose receiver took 100 uA and
+whose filter buffer mirrored the amplifier diode. The rotate testbench runs the sequencer's RTL in Icarus behind kit output cells
+simulated as transistors.
 
 Pins
 ----
@@ -190,79 +193,79 @@ layout.
      - From
    * - quadrature
      - min -4.0 max 4.0 deg
-     - -2.635 deg
+     - -2.372 deg
      - ff_cold 1 GHz, 3sigma of 20 samples
      - met
      - extracted front end, schematic rest
    * - amplitude
      - min -0.5 max 0.5 dB
-     - -0.2852 dB
-     - ff_cold 1 GHz, 3sigma of 20 samples
+     - -0.3477 dB
+     - ss_cold 1 GHz, 3sigma of 20 samples
      - met
      - extracted front end, schematic rest
    * - quadrature_band
      - min -3.0 max 3.0 deg
-     - 1.495 deg
+     - 1.441 deg
      - ss_hot 1.4 GHz
      - met (stretch)
      - extracted front end, schematic rest
    * - code_phase
      - max 4.0 deg
-     - 2.987 deg
+     - 2.916 deg
      - ss_hot 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - code_phase_model
      - max 4.0 deg
-     - 2.702 deg
-     - ss_hot 1.4 GHz
+     - 2.187 deg
+     - ff_cold 0.7 GHz
      - met
      - model
    * - model_agreement
      - max 2.0 deg
-     - 1.027 deg
+     - 1.033 deg
      - ff_rc_low_hot 1 GHz
      - met
      - model against extracted front end, schematic rest
    * - jitter_estimate
      - none
-     - 3168 fs
+     - 3054 fs
      - tt 1 GHz
      - measured, no limit (stretch)
      - model
    * - swing
      - min 300 mVppd
-     - 482.4 mVppd
-     - ss_cold 1.4 GHz 100 C
-     - met
+     - 180.4 mVppd
+     - ss_cold 1.4 GHz 0 C
+     - missed
      - extracted front end, schematic rest
    * - active_power
      - max 30 mW
-     - 28.18 mW
+     - 28.97 mW
      - tt 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - standby_current
      - max 2 uA
-     - 0.004936 uA
+     - 0.00495 uA
      - tt
      - met
      - extracted front end, schematic rest
    * - wake_up
      - max 150 ns
-     - 98.5 ns
-     - ss_hot 1 GHz
+     - 97 ns
+     - ff_rc_low_hot 1 GHz
      - met
      - extracted front end, schematic rest, sequencer RTL in Icarus
    * - function_typical
      - max 4.0 deg
-     - 0.2834 deg
+     - 0.3605 deg
      - tt 1 GHz
      - met
      - extracted front end, schematic rest, sequencer RTL in Icarus
    * - function
      - max 4.0 deg
-     - 1.003 deg
+     - 1.019 deg
      - ff_cold 1 GHz
      - met
      - extracted front end, schematic rest, sequencer RTL in Icarus
@@ -286,19 +289,19 @@ layout.
      - routed sequencer
    * - sequencer_setup
      - min 0 ns
-     - 2.187 ns
+     - 2.188 ns
      - tt
      - met
      - routed sequencer
    * - sequencer_hold
      - min 0 ns
-     - 0.1358 ns
+     - 0.1361 ns
      - tt
      - met
      - routed sequencer
    * - ready_after_settled
      - max 0 ns
-     - -41.77 ns
+     - -43.27 ns
      - ff_rc_low_hot 1 GHz
      - met
      - extracted front end, schematic rest, sequencer RTL in Icarus
@@ -310,145 +313,151 @@ layout.
      - extracted front end, schematic rest, sequencer RTL in Icarus
    * - ready_margin
      - max -10 ns
-     - -41.77 ns
+     - -43.27 ns
      - ff_rc_low_hot 1 GHz
      - met
      - extracted front end, schematic rest, sequencer RTL in Icarus
    * - residue_cut
      - max 0.333
-     - 0.09215
+     - 0.08204
      - ff_rc_low_hot 1 GHz
      - met
      - extracted front end, schematic rest
    * - residue_cut_crossed
      - max 0.333
-     - 0.3259
+     - 0.2713
+     - ff_rc_low_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - residue_cut_crossed_margin
+     - max 0.2997
+     - 0.2713
      - ff_rc_low_hot 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - standby_current_crossed
      - max 2 uA
-     - 0.118 uA
+     - 0.1047 uA
      - ff_rc_low_hot
      - met
      - extracted front end, schematic rest
    * - code_edge_phase
      - max 4.0 deg
-     - 2.874 deg
+     - 2.761 deg
      - ss_hot 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - code_edge_phase_mismatch
      - max 4.0 deg
-     - 2.905 deg
-     - tt 1 GHz sample 7
+     - 2.945 deg
+     - tt 1 GHz sample 6
      - met
      - extracted front end, schematic rest
    * - code_edge_phase_small_mismatch
      - max 4.0 deg
      - 180 deg
-     - tt 1 GHz sample 5
+     - tt 1 GHz sample 3
      - missed (stretch)
      - extracted front end, schematic rest
    * - code_phase_model_typical
      - max 4.0 deg
-     - 1.756 deg
+     - 1.663 deg
      - tt 1 GHz
      - met
      - model
    * - code_settled
      - max 0.1 deg
-     - 0.07172 deg
+     - 0.05165 deg
      - ss_hot 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - code_edge_phase_mismatch_slow
      - max 4.0 deg
-     - 2.823 deg
-     - ss_hot 1.4 GHz sample 3
-     - met
-     - extracted front end, schematic rest
+     -
+     -
+     - not measured
+     -
    * - code_edge_phase_small_mismatch_slow
      - max 4.0 deg
-     - 180 deg
-     - ss_hot 1.4 GHz sample 5
-     - missed (stretch)
-     - extracted front end, schematic rest
+     -
+     -
+     - not measured (stretch)
+     -
    * - rotate_settled
      - max 0.1 deg
-     - 0.04243 deg
+     - 0.04426 deg
      - ss_cold 1 GHz
      - met
      - extracted front end, schematic rest, sequencer RTL in Icarus
    * - agreement_settled
      - max 0.1 deg
-     - 0.04081 deg
+     - 0.03958 deg
      - ss_hot 1 GHz
      - met
      - model against extracted front end, schematic rest
    * - quadrature_settled
      - max 0.1 deg
-     - 0.04461 deg
+     - 0.04388 deg
      - ff_rc_low_hot 0.7 GHz
      - met
      - extracted front end, schematic rest
    * - amplitude_settled
      - max 0.025 dB
-     - 0.01719 dB
+     - 0.01669 dB
      - ss_hot 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - quadrature_settled_mismatch
      - max 0.1 deg
-     - 0.05906 deg
+     - 0.04662 deg
      - tt 1 GHz sample 5
      - met
      - extracted front end, schematic rest
    * - amplitude_settled_mismatch
      - max 0.025 dB
-     - 0.02029 dB
-     - ss_hot 1 GHz sample 11
+     - 0.01763 dB
+     - ss_hot 1 GHz sample 5
      - met
      - extracted front end, schematic rest
    * - swing_settled
      - max 1.0 %
-     - 0.8641 %
+     - 0.8633 %
      - ss_cold 1.4 GHz 100 C
      - met
      - extracted front end, schematic rest
    * - residue_settled
      - max 0.01
-     - 0.00711
+     - 0.006382
      - ss_hot 1 GHz
      - met
      - extracted front end, schematic rest
    * - residue_crossed_settled
      - max 0.01
-     - 0.003839
+     - 0.003336
      - ff_rc_low_hot 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - power_settled
      - max 1.0 %
-     - 0.0001277 %
+     - 6.214e-05 %
      - tt 1.4 GHz
      - met
      - extracted front end, schematic rest
    * - standby_settled
      - max 0.2 uA
-     - 0.0001576 uA
+     - 0.0001575 uA
      - tt
      - met
      - extracted front end, schematic rest
    * - model_settled
      - max 0.1 deg
-     - 0.05177 deg
-     - ss_hot 0.7 GHz
+     - 0.02908 deg
+     - ff_rc_low_hot 1.4 GHz
      - met
      - model
    * - phase_table_dnl
      - none
-     - 0.3351 LSB
+     - 0.3332 LSB
      - tt 0.7 GHz
      - measured, no limit (stretch)
      - model
@@ -466,13 +475,13 @@ layout.
      - model
    * - supply_ripple
      - none
-     - 0.08879 deg/mV
+     - 0.07993 deg/mV
      - tt 1 GHz
      - measured, no limit (stretch)
      - extracted front end, schematic rest
    * - supply_ripple_settled
      - max 0.1 deg
-     - 0.0002239 deg
+     - 0.000215 deg
      - ss_hot 1 GHz
      - met
      - extracted front end, schematic rest
@@ -829,3 +838,486 @@ matches its schematic in LVS in a configuration of its own.
      - 108 / 107 / 109 uA
 
 The PNG is written by ``make layout``. No GDS is kept in the repository.
+
+Two lanes
+---------
+
+The two-lane macro ``phase_rotator_dual`` shares the receiver, the harmonic filter and the polyphase
+filter with its banks between two lanes, each with its own amplifiers, modulator, summing filter,
+output buffer, code, power-down and ``ready``. Its pins, its sequence and the rows that CI holds are
+listed in the README (Two lanes). Every figure below is from the two-lane configuration with the same
+drawn blocks extracted, in the clean-clone run of ``.ci/run`` on commit ec6ee40 at tt and from
+``make dual-sweep`` on the same commit at ss_hot and ff_cold, whose record is
+doc/records/dual_sweep.csv.
+
+Rows of the two-lane configuration at tt, from ``signoff run signoff/phase_rotator_dual.toml`` in
+that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst result
+     - Where
+     - Status
+     - From
+   * - dual_quadrature
+     - min -4.0 max 4.0 deg
+     - 0.1271 deg
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_amplitude
+     - min -0.5 max 0.5 dB
+     - 0.01271 dB
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_quadrature_settled
+     - max 0.1 deg
+     - 0.03007 deg
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_amplitude_settled
+     - max 0.025 dB
+     - 0.0009532 dB
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_code_edges
+     - max 4.0 deg
+     - 1.17 deg
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_code_settled
+     - max 0.1 deg
+     - 0.03405 deg
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - lane_pull
+     - max 1.0 deg
+     - 0.8143 deg
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - lane_wake
+     - max 150 ns
+     - 105 ns
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - lane_ready
+     - max 150 ns
+     - 140.3 ns
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - lane_ready_after_settled
+     - max 0 ns
+     - -35.27 ns
+     - tt 1 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_power
+     - max 50 mW
+     - 49.48 mW
+     - tt 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - one_lane_power
+     - max 30 mW
+     - 29.04 mW
+     - tt 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - one_lane_swing
+     - min 300 mVppd
+     - 437.9 mVppd
+     - tt 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_power_settled
+     - max 1.0 %
+     - 0.6308 %
+     - tt 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - asleep_lane_bias
+     - max 0.1 uA
+     - 0.0434 uA
+     - tt 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_standby
+     - max 2 uA
+     - 0.007767 uA
+     - tt
+     - met
+     - extracted front end, schematic rest
+   * - dual_standby_settled
+     - max 0.2 uA
+     - 0.0001576 uA
+     - tt
+     - met
+     - extracted front end, schematic rest
+   * - dual_residue_crossed
+     - max 0.333
+     - 0.2958
+     - ff_rc_low_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_residue_margin
+     - max 0.2997
+     - 0.2958
+     - ff_rc_low_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_residue_settled
+     - max 0.01
+     - 0.003726
+     - ff_rc_low_hot 1.4 GHz
+     - met
+     - extracted front end, schematic rest
+   * - dual_sequencer_checks
+     - max 0
+     - 0
+     - tt
+     - met
+     - RTL in Icarus
+   * - dual_sequencer_reset
+     - max 0
+     - 0
+     - tt
+     - met
+     - RTL in Icarus
+   * - dual_sequencer_routing
+     - max 0
+     - 0
+     - tt
+     - met
+     - routed sequencer
+   * - dual_sequencer_setup
+     - min 0 ns
+     - 2.195 ns
+     - tt
+     - met
+     - routed sequencer
+   * - dual_sequencer_hold
+     - min 0 ns
+     - 0.1511 ns
+     - tt
+     - met
+     - routed sequencer
+
+Power in each state at tt and 1.4 GHz, both lanes at code (15, 0) (power and standby testbenches).
+Each lane's share is the drop in supply current when it sleeps, and the rest is the shared
+receiver, filters and bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Power
+     - Supply current
+     - Swing of the running lane
+   * - both lanes awake
+     - 49.48 mW
+     - 27.49 mA
+     -
+   * - lane a asleep
+     - 28.97 mW
+     - 16.09 mA
+     - 446.2 mVppd (lane b)
+   * - lane b asleep
+     - 29.04 mW
+     - 16.14 mA
+     - 437.9 mVppd (lane a)
+   * - both asleep, clocks running
+     - 0.0078 uA
+     -
+     -
+
+The shared part draws 4.74 mA and the lanes 11.40 and 11.36 mA. The bias branches of
+a sleeping lane carry 0.043 uA 30 ns after its sleep, falling as their gates discharge, and so
+its amplifiers, modulator, summing filter and buffer carry no current. In the lanes testbench
+(tt, 1.0 GHz, one transient of 1.1 us with the sequencer's RTL) both lanes wake together, each
+sleeps and wakes again while the other runs, and each steps through the codes of the codes
+testbench while the other rests at (15, 0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Lane a
+     - Lane b
+   * - largest pull while the other lane sleeps and wakes
+     - 0.81 deg
+     - 0.78 deg
+   * - largest pull while the other lane steps through its codes
+     - 0.12 deg
+     - 0.14 deg
+   * - wake-up, both lanes released together
+     - 105 ns
+     - 105 ns
+   * - wake-up while the other lane runs
+     - 94 ns
+     - 94 ns
+   * - ``ready`` after the release
+     - 140.3 ns
+     - 140.3 ns
+   * - worst code edge error
+     - 1.17 deg
+     - 1.16 deg
+
+The sweep (``make dual-sweep``) runs the same benches at ss_hot and ff_cold, the two-lane
+quadrature and amplitude with 20 mismatch samples at ff_cold, and the residue at ff_rc_low_hot,
+1.4 GHz. Its record, doc/records/dual_sweep.csv, is generated by tools/dual_sweep.py from those runs
+on commit 7cacb61:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Corner
+     - Figure
+     - Status
+   * - dual_quadrature
+     - min -4.0 max 4.0 deg
+     - ff_cold, 1 GHz
+     - -1.30575 deg
+     - met
+   * - dual_quadrature
+     - min -4.0 max 4.0 deg
+     - ff_cold, 1 GHz, mean of 20 samples
+     - -1.30088 deg
+     - met
+   * - dual_quadrature
+     - min -4.0 max 4.0 deg
+     - ff_cold, 1 GHz, 3sigma of 20 samples
+     - -2.44038 to -0.161384 deg
+     - met
+   * - dual_quadrature
+     - min -4.0 max 4.0 deg
+     - ss_hot, 1 GHz
+     - 0.782924 deg
+     - met
+   * - dual_amplitude
+     - min -0.5 max 0.5 dB
+     - ff_cold, 1 GHz
+     - -0.00602529 dB
+     - met
+   * - dual_amplitude
+     - min -0.5 max 0.5 dB
+     - ff_cold, 1 GHz, mean of 20 samples
+     - 0.0333421 dB
+     - met
+   * - dual_amplitude
+     - min -0.5 max 0.5 dB
+     - ff_cold, 1 GHz, 3sigma of 20 samples
+     - -0.275584 to 0.342269 dB
+     - met
+   * - dual_amplitude
+     - min -0.5 max 0.5 dB
+     - ss_hot, 1 GHz
+     - 0.00854415 dB
+     - met
+   * - dual_quadrature_settled
+     - max 0.1 deg
+     - ff_cold, 1 GHz
+     - 0.0139637 deg
+     - met
+   * - dual_quadrature_settled
+     - max 0.1 deg
+     - ff_cold, 1 GHz, mean of 20 samples
+     - 0.013037 deg
+     - met
+   * - dual_quadrature_settled
+     - max 0.1 deg
+     - ff_cold, 1 GHz, 3sigma of 20 samples
+     - 0.00027343 to 0.0258007 deg
+     - met
+   * - dual_quadrature_settled
+     - max 0.1 deg
+     - ss_hot, 1 GHz
+     - 0.00566019 deg
+     - met
+   * - dual_amplitude_settled
+     - max 0.025 dB
+     - ff_cold, 1 GHz
+     - 0.000127417 dB
+     - met
+   * - dual_amplitude_settled
+     - max 0.025 dB
+     - ff_cold, 1 GHz, mean of 20 samples
+     - 0.000635986 dB
+     - met
+   * - dual_amplitude_settled
+     - max 0.025 dB
+     - ff_cold, 1 GHz, 3sigma of 20 samples
+     - -0.000443501 to 0.00171547 dB
+     - met
+   * - dual_amplitude_settled
+     - max 0.025 dB
+     - ss_hot, 1 GHz
+     - 0.00457004 dB
+     - met
+   * - dual_code_edges
+     - max 4.0 deg
+     - ff_cold, 1 GHz
+     - 1.15297 deg
+     - met
+   * - dual_code_edges
+     - max 4.0 deg
+     - ss_hot, 1 GHz
+     - 2.29064 deg
+     - met
+   * - dual_code_settled
+     - max 0.1 deg
+     - ff_cold, 1 GHz
+     - 0.030807 deg
+     - met
+   * - dual_code_settled
+     - max 0.1 deg
+     - ss_hot, 1 GHz
+     - 0.461941 deg
+     - missed
+   * - lane_pull
+     - max 1.0 deg
+     - ff_cold, 1 GHz
+     - 0.93389 deg
+     - met
+   * - lane_pull
+     - max 1.0 deg
+     - ss_hot, 1 GHz
+     - 0.762246 deg
+     - met
+   * - lane_wake
+     - max 150 ns
+     - ff_cold, 1 GHz
+     - 98 ns
+     - met
+   * - lane_wake
+     - max 150 ns
+     - ss_hot, 1 GHz
+     - 116 ns
+     - met
+   * - lane_ready
+     - max 150 ns
+     - ff_cold, 1 GHz
+     - 140.279 ns
+     - met
+   * - lane_ready
+     - max 150 ns
+     - ss_hot, 1 GHz
+     - 140.288 ns
+     - met
+   * - lane_ready_after_settled
+     - max 0 ns
+     - ff_cold, 1 GHz
+     - -42.2793 ns
+     - met
+   * - lane_ready_after_settled
+     - max 0 ns
+     - ss_hot, 1 GHz
+     - -24.287 ns
+     - met
+   * - dual_power
+     - max 50 mW
+     - ff_cold, 1.4 GHz
+     - 57.8237 mW
+     - missed
+   * - dual_power
+     - max 50 mW
+     - ss_hot, 1.4 GHz
+     - 40.8748 mW
+     - met
+   * - one_lane_power
+     - max 30 mW
+     - ff_cold, 1.4 GHz
+     - 33.8718 mW
+     - missed
+   * - one_lane_power
+     - max 30 mW
+     - ss_hot, 1.4 GHz
+     - 24.1478 mW
+     - met
+   * - one_lane_swing
+     - min 300 mVppd
+     - ff_cold, 1.4 GHz
+     - 342.99 mVppd
+     - met
+   * - one_lane_swing
+     - min 300 mVppd
+     - ss_hot, 1.4 GHz
+     - 464.821 mVppd
+     - met
+   * - dual_power_settled
+     - max 1.0 %
+     - ff_cold, 1.4 GHz
+     - 0.679508 %
+     - met
+   * - dual_power_settled
+     - max 1.0 %
+     - ss_hot, 1.4 GHz
+     - 0.702099 %
+     - met
+   * - asleep_lane_bias
+     - max 0.1 uA
+     - ff_cold, 1.4 GHz
+     - 0.0633333 uA
+     - met
+   * - asleep_lane_bias
+     - max 0.1 uA
+     - ss_hot, 1.4 GHz
+     - 0.0732986 uA
+     - met
+   * - dual_standby
+     - max 2 uA
+     - ff_cold
+     - 0.0130242 uA
+     - met
+   * - dual_standby
+     - max 2 uA
+     - ss_hot
+     - 0.0352735 uA
+     - met
+   * - dual_standby_settled
+     - max 0.2 uA
+     - ff_cold
+     - 0.00043568 uA
+     - met
+   * - dual_standby_settled
+     - max 0.2 uA
+     - ss_hot
+     - 0.00066356 uA
+     - met
+   * - dual_residue_crossed
+     - max 0.333
+     - ff_rc_low_hot, 1.4 GHz
+     - 0.295795
+     - met
+   * - dual_residue_margin
+     - max 0.2997
+     - ff_rc_low_hot, 1.4 GHz
+     - 0.295795
+     - met
+   * - dual_residue_settled
+     - max 0.01
+     - ff_rc_low_hot, 1.4 GHz
+     - 0.00372717
+     - met
+
+.. image:: plots/front_end_dual_layout.png
+
+The two-lane core places the same leaf cells around the polyphase filter: the I amplifiers of both
+lanes left of it and the Q amplifiers right of it, mirrored about the centre line of its output
+tracks, so every filter output reaches the two amplifiers of its axis by tracks of equal length
+(60 um, about 5 fF each). Lane a's bias diode sits above the filter between its pair and lane b's
+below it. The harmonic filter and the filter buffer's own diode are placed apart, below the lanes.
+The wire estimates of the two-lane netlist are the drawn tracks' lengths with the kit's area and
+fringe capacitance, from build/layout/dual_tracks.txt, which ``make layout`` writes.

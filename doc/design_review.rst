@@ -427,8 +427,132 @@ samples), the logic-model sequencer against its netlist as transistors (``wake_n
 and ``ready_ns`` within 0.26 ns at tt and ss_hot), and the routed sequencer after the shorter chain
 (no violation, 2.187 ns setup and 0.136 ns hold slack).
 
+Review of the two-lane revision
+------------------------------
+
+The plan's review of the two-lane macro found three faults (D1, D2 and D4), and its first
+simulation a fourth (T1). Results are from the clean-clone run of ``.ci/run`` on commit ec6ee40
+(6 cores) and from ``make dual-sweep`` on the same commit, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Result
+   * - D1
+     - The harmonic filter's buffer tail mirrored the amplifier bias diode, which the front enable
+       switches. With a diode in each lane, lane a asleep would turn off the shared filter and
+       leave lane b amplifying offset, while its power still passed.
+     - high
+     - The receiver and filter branches follow ``en_filter``, the OR of the lanes' front stages, and
+       the buffer tail mirrors its own diode (filter_bias). Each lane's branches sit in its own
+       bias_lane unit. The planted fault shared_bias_from_lane wires the shared branches to lane
+       a's front enable.
+     - power (two-lane), one lane asleep in turn, tt, 1.4 GHz; lanes, tt, 1.0 GHz; the fault
+     - With either lane asleep the other kept 446.2 and 437.9 mVppd (one_lane_swing, at least 300)
+       at 28.97 and 29.04 mW, and its edges moved at most 0.81 deg over the other's sleep and
+       wake (lane_pull). The fault was caught by one_lane_swing, which read 0.877158 mVppd.
+   * - D2
+     - A two-lane run costs about 1.8 times a single-lane run per ns, and the lane rows need about
+       1.1 us a corner, too much for three corners in CI.
+     - high
+     - CI holds the two-lane rows at tt, one merged run per purpose, with the sequencer as a logic
+       model behind kit cells as transistors and standby with every cell as transistors.
+       ``make dual-sweep`` runs ss_hot, ff_cold and the mismatch samples and records them.
+     - CPU time of the two-lane configuration's run folders (Testbench time)
+     - Missed. The two-lane configuration costs about 35 CPU minutes against its 25 (lanes
+       testbench 21.8, power 3.2 and its fault rerun 3.2, standby 2.6, frontend 2.0, flow 1.6,
+       limiting 1.1, each timed alone at tt), and the whole run 281.6 CPU minutes in the run of ec6ee40 (signoff/pending).
+   * - D4
+     - Four amplifier inputs and the two-lane core's tracks lower the level at the filter outputs
+       and push residue_cut_crossed past 0.333 at ff_rc_low_hot, 1.4 GHz, a corner the two-lane rows
+       would not run.
+     - medium
+     - Receiver branch 125 uA instead of 100 uA and filter buffer branch 175 uA instead of 200 uA,
+       which raise the level at the filter outputs by 12% (design notes, Four amplifier loads raise
+       the residue). Rows dual_residue_margin and residue_cut_crossed_margin hold both macros 10%
+       inside the limit.
+     - limiting on the two-lane deck and on the macro, ff_rc_low_hot, 1.4 GHz
+     - dual_residue_margin 0.2958 (four loads, at most 0.2997) and residue_cut_crossed_margin
+       0.271326 in the single-lane macro. The single-lane active power rose from 28.18 to 28.97 mW.
+   * - T1
+     - A lane's wake or sleep moved the charge of its source-switched mirrors onto the shared gate
+       lines, and the resting lane's edges moved by up to 15.6 deg.
+     - high
+     - Lane branches switched at their drains, and each lane takes the shared lines through
+       7 kohm and 0.5 pF (design notes, One lane pulls the other through the shared bias).
+     - lanes, tt, 1.0 GHz, and the sweep at ss_hot and ff_cold
+     - Largest pull 0.81 deg at tt (sleep and wake) and 0.14 deg while the other lane stepped
+       through its codes at tt; 0.76 deg at ss_hot and 0.93 deg at ff_cold in the sweep
+
 Testbench time
 --------------
+
+The clean-clone run of ``.ci/run`` on commit ec6ee40, the two-lane macro's first, took 58.7 minutes
+and 281.6 CPU minutes under ``taskset -c 2-7``, while ``make dual-sweep`` ran on the same six cores.
+Its wall times below are the run folders' summed over a testbench's runs on that loaded machine, so
+they stand above CPU time, and the CPU time of each two-lane testbench was taken again alone at tt.
+The 2-core run of the same commit, beside it on the other two cores, was stopped after 93 minutes
+in the codes testbench to free its cores for the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - ec6ee40, run folders (min)
+     - CPU alone at tt (min)
+   * - codes
+     - 30
+     - 177.3
+     -
+   * - frontend
+     - 95
+     - 80.7
+     -
+   * - rotate
+     - 5
+     - 23.3
+     -
+   * - model
+     - 15
+     - 16.8
+     -
+   * - standby, ripple, limiting, flow, swing, power, agreement and sequencer of the macro
+     - 23
+     - 16.7
+     -
+   * - two-lane lanes
+     - 1
+     - 33.8
+     - 21.8
+   * - two-lane power, and its fault
+     - 2
+     - 6.8 (one run)
+     - 6.4
+   * - two-lane standby
+     - 1
+     - 6.3
+     - 2.6
+   * - two-lane frontend
+     - 1
+     - 5.0
+     - 2.0
+   * - two-lane sequencer flow and testbench
+     - 2
+     - 4.9
+     - 1.6
+   * - two-lane limiting
+     - 1
+     - 2.3
+     - 1.1
+
+The earlier runs follow.
 
 The clean-clone runs of ``.ci/run`` on commit 1872075 took 32.9 minutes and 227.3 CPU minutes on
 8 cores, and 113.1 minutes and 223.2 CPU minutes under ``taskset -c 0,1`` (user and system time of

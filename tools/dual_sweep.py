@@ -50,8 +50,8 @@ def read_figures(path):
 
 
 def collect(folders):
-    """{(bench, corner, freq): {sample: {name: [values]}}} from the run folders of signoff sim,
-    with sample 0 for a nominal run."""
+    """{(bench, corner, freq, folder): {sample: {name: [values]}}} from the run folders of signoff
+    sim, with sample 0 for a nominal run. A mismatch run's folder also holds its nominal run."""
     points = {}
     for folder in folders:
         spec = os.path.join(folder, "spec")
@@ -74,7 +74,7 @@ def collect(folders):
                             figures.setdefault(name, []).extend(values)
                 freq = float(match.group("freq")) if match.group("freq") else None
                 sample = int(match.group("sample") or 0)
-                key = (bench, match.group("corner"), freq)
+                key = (bench, match.group("corner"), freq, folder)
                 if sample in points.setdefault(key, {}):
                     raise SweepError(f"{run}: a second run of the same point")
                 points[key][sample] = figures
@@ -102,7 +102,7 @@ def judge(rows, points):
     the mean and 3 sigma over the samples of a mismatch run."""
     lines = []
     for name, bench, figure, low, high, unit in rows:
-        for (run_bench, corner, freq), samples in sorted(points.items(), key=lambda item: str(item[0])):
+        for (run_bench, corner, freq, _), samples in sorted(points.items(), key=lambda item: str(item[0])):
             if run_bench != bench:
                 continue
             for sample, figures in samples.items():
@@ -111,7 +111,8 @@ def judge(rows, points):
             where = {"row": name, "corner": corner, "freq_hz": "" if freq is None else f"{freq:g}", "unit": unit,
                      "limit": " ".join(part for part in (f"min {low}" if low is not None else "",
                                                          f"max {high}" if high is not None else "") if part)}
-            if set(samples) == {0}:
+            nominal = set(samples) == {0}
+            if nominal:
                 value = worst(samples[0][figure], low, high)
                 lines.append({**where, "samples": 0, "statistic": "worst", "value": f"{value:.6g}",
                               "status": "met" if margin(value, low, high) >= 0 else "missed"})

@@ -23,66 +23,71 @@ that shares the receiver and both filters is described under Two lanes.
 
 ## Results
 
-The table below was written from the report of `.ci/run` in a clean clone of commit d6da7ad, run on
-six of the machine's eight cores (43.3 minutes, beside a timed 2-core run on the other two), which
-ended SIGNOFF PASS with all four planted faults caught. The clean-clone runs of commit 1872075 on
-8 cores and on 2 cores also ended SIGNOFF PASS and printed the same figures, four of their 449
-values moving in the sixth digit.
+The table below was written from the report of `.ci/run` in a clean clone of commit ec6ee40, the
+first with the second lane, run on six of the machine's eight cores (58.7 minutes, beside the
+two-lane sweep). It ended SIGNOFF FAIL on two items. The swing at ss_cold, 0 C read 180.4 mVppd,
+because the nfet drain switches of the modulator and buffer branches had too little gate drive
+there, and one mismatch run of the codes testbench stopped on a small code still moving 0.9 deg.
+Commit 7cacb61 mends both. Its transmission-gate switches give 602.1 and 474.4 mVppd at 0 and
+100 C (swing testbench, ss_cold, 1.4 GHz), and the stopped run's waveform read again by its
+measurement gives a ring edge error of 2.61 deg. The clean-clone run of commit 7cacb61 had not ended
+when this table was written, so its figures are not in it.
 
 <!-- results table: written by tools/results_table.py from build/signoff/phase_rotator/report.json -->
-Sign-off verdict of this report: PASS. Figures are worst cases over
+Sign-off verdict of this report: FAIL. Figures are worst cases over
 the corners and samples of each row, from `signoff run signoff/phase_rotator.toml`.
 
 | Row | Limit | Worst result | Where | Status | From |
 |---|---|---|---|---|---|
-| quadrature | min -4.0 max 4.0 deg | -2.635 deg | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
-| amplitude | min -0.5 max 0.5 dB | -0.2852 dB | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
-| quadrature_band | min -3.0 max 3.0 deg | 1.495 deg | ss_hot 1.4 GHz | met (stretch) | extracted front end, schematic rest |
-| code_phase | max 4.0 deg | 2.987 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
-| code_phase_model | max 4.0 deg | 2.702 deg | ss_hot 1.4 GHz | met | model |
-| model_agreement | max 2.0 deg | 1.027 deg | ff_rc_low_hot 1 GHz | met | model against extracted front end, schematic rest |
-| jitter_estimate | none | 3168 fs | tt 1 GHz | measured, no limit (stretch) | model |
-| swing | min 300 mVppd | 482.4 mVppd | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
-| active_power | max 30 mW | 28.18 mW | tt 1.4 GHz | met | extracted front end, schematic rest |
-| standby_current | max 2 uA | 0.004936 uA | tt | met | extracted front end, schematic rest |
-| wake_up | max 150 ns | 98.5 ns | ss_hot 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
-| function_typical | max 4.0 deg | 0.2834 deg | tt 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
-| function | max 4.0 deg | 1.003 deg | ff_cold 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| quadrature | min -4.0 max 4.0 deg | -2.372 deg | ff_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
+| amplitude | min -0.5 max 0.5 dB | -0.3477 dB | ss_cold 1 GHz, 3sigma of 20 samples | met | extracted front end, schematic rest |
+| quadrature_band | min -3.0 max 3.0 deg | 1.441 deg | ss_hot 1.4 GHz | met (stretch) | extracted front end, schematic rest |
+| code_phase | max 4.0 deg | 2.916 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_phase_model | max 4.0 deg | 2.187 deg | ff_cold 0.7 GHz | met | model |
+| model_agreement | max 2.0 deg | 1.033 deg | ff_rc_low_hot 1 GHz | met | model against extracted front end, schematic rest |
+| jitter_estimate | none | 3054 fs | tt 1 GHz | measured, no limit (stretch) | model |
+| swing | min 300 mVppd | 180.4 mVppd | ss_cold 1.4 GHz 0 C | missed | extracted front end, schematic rest |
+| active_power | max 30 mW | 28.97 mW | tt 1.4 GHz | met | extracted front end, schematic rest |
+| standby_current | max 2 uA | 0.00495 uA | tt | met | extracted front end, schematic rest |
+| wake_up | max 150 ns | 97 ns | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| function_typical | max 4.0 deg | 0.3605 deg | tt 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| function | max 4.0 deg | 1.019 deg | ff_cold 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
 | sequencer_checks | max 0 | 0 | tt | met | RTL in Icarus |
 | sequencer_reset | max 0 | 0 | tt | met | RTL in Icarus |
 | sequencer_routing | max 0 | 0 | tt | met | routed sequencer |
-| sequencer_setup | min 0 ns | 2.187 ns | tt | met | routed sequencer |
-| sequencer_hold | min 0 ns | 0.1358 ns | tt | met | routed sequencer |
-| ready_after_settled | max 0 ns | -41.77 ns | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| sequencer_setup | min 0 ns | 2.188 ns | tt | met | routed sequencer |
+| sequencer_hold | min 0 ns | 0.1361 ns | tt | met | routed sequencer |
+| ready_after_settled | max 0 ns | -43.27 ns | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
 | ready_time | max 150 ns | 140.3 ns | ss_cold 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
-| ready_margin | max -10 ns | -41.77 ns | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
-| residue_cut | max 0.333 | 0.09215 | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest |
-| residue_cut_crossed | max 0.333 | 0.3259 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
-| standby_current_crossed | max 2 uA | 0.118 uA | ff_rc_low_hot | met | extracted front end, schematic rest |
-| code_edge_phase | max 4.0 deg | 2.874 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
-| code_edge_phase_mismatch | max 4.0 deg | 2.905 deg | tt 1 GHz sample 7 | met | extracted front end, schematic rest |
-| code_edge_phase_small_mismatch | max 4.0 deg | 180 deg | tt 1 GHz sample 5 | missed (stretch) | extracted front end, schematic rest |
-| code_phase_model_typical | max 4.0 deg | 1.756 deg | tt 1 GHz | met | model |
-| code_settled | max 0.1 deg | 0.07172 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
-| code_edge_phase_mismatch_slow | max 4.0 deg | 2.823 deg | ss_hot 1.4 GHz sample 3 | met | extracted front end, schematic rest |
-| code_edge_phase_small_mismatch_slow | max 4.0 deg | 180 deg | ss_hot 1.4 GHz sample 5 | missed (stretch) | extracted front end, schematic rest |
-| rotate_settled | max 0.1 deg | 0.04243 deg | ss_cold 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
-| agreement_settled | max 0.1 deg | 0.04081 deg | ss_hot 1 GHz | met | model against extracted front end, schematic rest |
-| quadrature_settled | max 0.1 deg | 0.04461 deg | ff_rc_low_hot 0.7 GHz | met | extracted front end, schematic rest |
-| amplitude_settled | max 0.025 dB | 0.01719 dB | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
-| quadrature_settled_mismatch | max 0.1 deg | 0.05906 deg | tt 1 GHz sample 5 | met | extracted front end, schematic rest |
-| amplitude_settled_mismatch | max 0.025 dB | 0.02029 dB | ss_hot 1 GHz sample 11 | met | extracted front end, schematic rest |
-| swing_settled | max 1.0 % | 0.8641 % | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
-| residue_settled | max 0.01 | 0.00711 | ss_hot 1 GHz | met | extracted front end, schematic rest |
-| residue_crossed_settled | max 0.01 | 0.003839 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
-| power_settled | max 1.0 % | 0.0001277 % | tt 1.4 GHz | met | extracted front end, schematic rest |
-| standby_settled | max 0.2 uA | 0.0001576 uA | tt | met | extracted front end, schematic rest |
-| model_settled | max 0.1 deg | 0.05177 deg | ss_hot 0.7 GHz | met | model |
-| phase_table_dnl | none | 0.3351 LSB | tt 0.7 GHz | measured, no limit (stretch) | model |
+| ready_margin | max -10 ns | -43.27 ns | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| residue_cut | max 0.333 | 0.08204 | ff_rc_low_hot 1 GHz | met | extracted front end, schematic rest |
+| residue_cut_crossed | max 0.333 | 0.2713 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
+| residue_cut_crossed_margin | max 0.2997 | 0.2713 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
+| standby_current_crossed | max 2 uA | 0.1047 uA | ff_rc_low_hot | met | extracted front end, schematic rest |
+| code_edge_phase | max 4.0 deg | 2.761 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_edge_phase_mismatch | max 4.0 deg | 2.945 deg | tt 1 GHz sample 6 | met | extracted front end, schematic rest |
+| code_edge_phase_small_mismatch | max 4.0 deg | 180 deg | tt 1 GHz sample 3 | missed (stretch) | extracted front end, schematic rest |
+| code_phase_model_typical | max 4.0 deg | 1.663 deg | tt 1 GHz | met | model |
+| code_settled | max 0.1 deg | 0.05165 deg | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| code_edge_phase_mismatch_slow | max 4.0 deg |  |  | not measured |  |
+| code_edge_phase_small_mismatch_slow | max 4.0 deg |  |  | not measured (stretch) |  |
+| rotate_settled | max 0.1 deg | 0.04426 deg | ss_cold 1 GHz | met | extracted front end, schematic rest, sequencer RTL in Icarus |
+| agreement_settled | max 0.1 deg | 0.03958 deg | ss_hot 1 GHz | met | model against extracted front end, schematic rest |
+| quadrature_settled | max 0.1 deg | 0.04388 deg | ff_rc_low_hot 0.7 GHz | met | extracted front end, schematic rest |
+| amplitude_settled | max 0.025 dB | 0.01669 dB | ss_hot 1.4 GHz | met | extracted front end, schematic rest |
+| quadrature_settled_mismatch | max 0.1 deg | 0.04662 deg | tt 1 GHz sample 5 | met | extracted front end, schematic rest |
+| amplitude_settled_mismatch | max 0.025 dB | 0.01763 dB | ss_hot 1 GHz sample 5 | met | extracted front end, schematic rest |
+| swing_settled | max 1.0 % | 0.8633 % | ss_cold 1.4 GHz 100 C | met | extracted front end, schematic rest |
+| residue_settled | max 0.01 | 0.006382 | ss_hot 1 GHz | met | extracted front end, schematic rest |
+| residue_crossed_settled | max 0.01 | 0.003336 | ff_rc_low_hot 1.4 GHz | met | extracted front end, schematic rest |
+| power_settled | max 1.0 % | 6.214e-05 % | tt 1.4 GHz | met | extracted front end, schematic rest |
+| standby_settled | max 0.2 uA | 0.0001575 uA | tt | met | extracted front end, schematic rest |
+| model_settled | max 0.1 deg | 0.02908 deg | ff_rc_low_hot 1.4 GHz | met | model |
+| phase_table_dnl | none | 0.3332 LSB | tt 0.7 GHz | measured, no limit (stretch) | model |
 | phase_table_inl | none | -0.3293 LSB | tt 0.7 GHz | measured, no limit (stretch) | model |
 | phase_table_monotonic | none | 1 | tt 0.7 GHz | measured, no limit (stretch) | model |
-| supply_ripple | none | 0.08879 deg/mV | tt 1 GHz | measured, no limit (stretch) | extracted front end, schematic rest |
-| supply_ripple_settled | max 0.1 deg | 0.0002239 deg | ss_hot 1 GHz | met | extracted front end, schematic rest |
+| supply_ripple | none | 0.07993 deg/mV | tt 1 GHz | measured, no limit (stretch) | extracted front end, schematic rest |
+| supply_ripple_settled | max 0.1 deg | 0.000215 deg | ss_hot 1 GHz | met | extracted front end, schematic rest |
 <!-- end of results table -->
 
 ## Commands
@@ -124,6 +129,57 @@ in place of `pd`, `ctl_clk` and `ready`. The standby testbench joins it to the s
 netlist, which `make` writes to build/rtl/wake_sequencer.spice from rtl/wake_sequencer.sv. The rotate
 testbench runs the sequencer's RTL in Icarus through ngspice's d_cosim and drives the enables through
 kit output cells simulated as transistors (benches/sequencer_logic.inc).
+
+## Two lanes
+
+`phase_rotator_dual` (circuits/phase_rotator_dual.spice) is the macro with a second lane that shares
+the receiver, the harmonic filter and the polyphase filter with its banks. Each lane (the unit
+`rotator_lane`) has its own limiting amplifiers with their bias diode, vector modulator, summing
+filter, output buffer, code, power-down and ready, and takes the shared bias lines through a filter of
+its own. The shared blocks are biased from branches that follow `en_filter`, so either lane keeps the
+clock running for the other. A sleeping lane's amplifiers, modulator, summing filter and buffer carry
+no current, and the shared blocks carry none once both lanes sleep. Its configuration,
+signoff/phase_rotator_dual.toml, holds the two-lane rows at tt, and `make dual-sweep` records them at
+ss_hot and ff_cold (doc/records/dual_sweep.csv).
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk_p, clk_n, tune[3:0], iref, ctl_clk | in | as in the single-lane macro, shared |
+| pd_a, pd_b | in | power-down of each lane, active high, asynchronous |
+| code_a[9:0], code_b[9:0] | in | each lane's code, coded as code[9:0] |
+| out_a_p, out_a_n, out_b_p, out_b_n | out | each lane's clock into its sampling latch |
+| ready_a, ready_b | out | high once that lane's output has settled |
+
+The sequencer (rtl/wake_sequencer.sv, top `wake_sequencer_dual`) runs the single-lane chain for each
+lane from its own `pd`. `en_bias` rises at stage 3 and `en_filter` at stage 5 of whichever lane wakes
+first and stay high until both lanes sleep. Each lane's `en_front`, `en_back` and `ready` rise at
+stages 5, 7 and 13 of its own chain, so a lane woken while the other runs passes the same count of
+control cycles.
+
+The SPICE top `phase_rotator_dual` takes a9 to a0 and b9 to b0 for the codes and six enables
+(`en_bias`, `en_filter`, `en_front_a`, `en_back_a`, `en_front_b`, `en_back_b`) in place of
+`pd_a`, `pd_b`, `ctl_clk` and the ready outputs. The lanes testbench joins it to the sequencer's RTL
+through d_cosim, and the standby testbench to its gate netlist (build/rtl/wake_sequencer_dual.spice).
+
+Power at tt and 1.4 GHz with both lanes at code (15, 0), from the two-lane configuration in the
+clean-clone run of commit ec6ee40 (power and standby testbenches):
+
+| State | Power | Supply current | Swing of the running lane |
+|---|---|---|---|
+| both lanes awake | 49.48 mW | 27.49 mA | |
+| lane a asleep | 28.97 mW | 16.09 mA | 446.2 mVppd |
+| lane b asleep | 29.04 mW | 16.14 mA | 437.9 mVppd |
+| both asleep, clocks running | 0.0078 uA | | |
+
+Of the 27.49 mA, the shared receiver, filters and bias take 4.74 mA and the lanes 11.40 and
+11.36 mA, each lane's share taken as the drop when it sleeps. The bias branches of a sleeping lane
+carry 0.043 uA 30 ns after its sleep and less after longer. In the same run at tt and 1.0 GHz
+(lanes testbench) the edges of a resting lane moved at most 0.81 deg while the other lane slept and
+woke, and 0.14 deg while it stepped through its codes. Both lanes woken together were within 5 deg
+and 1 dB 105 ns after the release of `pd`, and a lane woken while the other ran after 94 ns,
+with `ready` at 140.3 ns. The code edges of both lanes lie within 1.17 and 1.16 deg of their angles. The figures
+at ss_hot and ff_cold are in the datasheet (Two lanes).
 
 ## Layout of the repository
 
