@@ -138,8 +138,11 @@ Code
         - 0, at a fifteenth of full amplitude
 
    Codes of equal angle and different radius, such as (+1, +0) and (+15, +0), have the same nominal
-   phase at different amplitudes. After a 30 degree step between two codes of the ring (radius 13
-   to 15.3) the output's edges settle to within 1 degree of their final phase in at most 5.4 ns.
+   phase at different amplitudes. With mismatch, an offset after the summing filter's coupling moves
+   the zero crossings of a code the more, the smaller its radius. Only the ring codes (radius 13 to
+   15.3) are held to 4 deg in every mismatch sample. Codes inside the ring, and not only the four
+   smallest, can miss it. After a 30 degree step between two ring codes the output's edges settle
+   to within 1 degree of their final phase in at most 5.4 ns.
    Every code step of the codes testbench settles in at most 7.3 ns, including a step from
    (-15, -15) to (-1, -1) (codes testbench, every corner and frequency of the sign-off run). Both
    figures are taken against a final phase that moved less than 0.5 deg over the four cycles before
@@ -180,7 +183,8 @@ Performance
 Every row of the specification, with its worst figure over the corners, frequencies and mismatch
 samples of the sign-off run, where that figure was found, and whether it comes from the model, the
 schematic, the extracted front end with the rest as schematic, the sequencer's RTL or its routed
-layout.
+layout. The quadrature and amplitude rows with mismatch were run at tt, ss_cold, ss_hot and ff_cold
+only, and not at ff_rc_low_hot or the crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -485,6 +489,10 @@ layout.
      - ss_hot 1 GHz
      - met
      - extracted front end, schematic rest
+
+The power-down current (row standby_current) is the settled figure. Right after ``pd`` the amplifier
+tails still follow their bias diode's gate as it discharges through the diode alone, so the supply
+current starts far higher and falls under the specification's 2 uA only long after the wake-up time.
 
 Other figures of the same run:
 
@@ -1043,7 +1051,8 @@ receiver, filters and bias.
 
 The shared part draws 4.74 mA and the lanes 11.40 and 11.36 mA. The bias branches of
 a sleeping lane carry 0.043 uA 30 ns after its sleep, falling as their gates discharge, and so
-its amplifiers, modulator, summing filter and buffer carry no current. In the lanes testbench
+its modulator, summing filter and buffer carry no current. Its amplifier tails fall with their
+bias diode's gate, as after a power-down of the single-lane macro. In the lanes testbench
 (tt, 1.0 GHz, one transient of 1.1 us with the sequencer's RTL) both lanes wake together, each
 sleeps and wakes again while the other runs, and each steps through the codes of the codes
 testbench while the other rests at (15, 0):

@@ -33,6 +33,12 @@ Commit 7cacb61 mends both. Its transmission-gate switches give 602.1 and 474.4 m
 measurement gives a ring edge error of 2.61 deg. The clean-clone run of commit 7cacb61 had not ended
 when this table was written, so its figures are not in it.
 
+The quadrature and amplitude rows with mismatch were run at tt, ss_cold, ss_hot and ff_cold only,
+and not at ff_rc_low_hot or the crossed corners. The power-down current is the settled figure.
+Right after `pd` the amplifier tails still follow their bias diode's gate as it discharges through
+the diode alone, so the supply current starts far higher and falls under the specification's 2 uA
+only long after the wake-up time.
+
 <!-- results table: written by tools/results_table.py from build/signoff/phase_rotator/report.json -->
 Sign-off verdict of this report: FAIL. Figures are worst cases over
 the corners and samples of each row, from `signoff run signoff/phase_rotator.toml`.
@@ -137,8 +143,9 @@ the receiver, the harmonic filter and the polyphase filter with its banks. Each 
 `rotator_lane`) has its own limiting amplifiers with their bias diode, vector modulator, summing
 filter, output buffer, code, power-down and ready, and takes the shared bias lines through a filter of
 its own. The shared blocks are biased from branches that follow `en_filter`, so either lane keeps the
-clock running for the other. A sleeping lane's amplifiers, modulator, summing filter and buffer carry
-no current, and the shared blocks carry none once both lanes sleep. Its configuration,
+clock running for the other. A sleeping lane's modulator, summing filter and buffer carry no current,
+its amplifier tails fall with their bias diode's gate, as after a power-down of the single-lane
+macro, and the shared blocks carry none once both lanes sleep. Its configuration,
 signoff/phase_rotator_dual.toml, holds the two-lane rows at tt, and `make dual-sweep` records them at
 ss_hot and ff_cold (doc/records/dual_sweep.csv).
 
