@@ -466,6 +466,12 @@ Harmonic filter well taps
    LU.3). Tap strips run below and above the pair, joined to the side taps, which also evened the
    coupling of the two gate bars to the tail node (15.5 and 16.0 fF).
 
+Harmonic filter tap joins outside an implant
+   The four pieces of tap that join the buffer pair's side tap columns to the strips below and above
+   it lay under neither nsdm nor psdm, which the kit's rules forbid, and the sign-off's drc check
+   passed them. nsdm now covers each side column with its joins. The unit tests run
+   tools/implant_check.py on every drawn layout, and it lists any diffusion or tap under no implant.
+
 Harmonic filter capacitor spacing
    The metal 3 of a via stack to a shunt capacitor's top plate sat 1.25 um from the MIM, against
    1.34 um for capm.11. The capacitors sit 2.0 um above the top track.

@@ -161,6 +161,8 @@ def harmonic_filter(layout):
         pad(draw, "m1", "m2", centre, pair_straps["source"])
         draw.box("tap", tap_x, pair_y - 1.19, tap_x + 0.41, pair_y)
         draw.box("tap", tap_x, pair_top, tap_x + 0.41, pair_top + 1.19)
+        # nsdm over the whole column and its joins to the strips: no tap outside an implant
+        draw.box("nsdm", tap_x - 0.125, pair_y - 1.725, tap_x + 0.535, pair_top + 1.725)
         draw.box("li", tap_x + 0.04, pair_y - 1.56, tap_x + 0.37, pair_top + 1.56)
     draw.box("m2", pair_x - 1.0, pair_straps["source"] - 0.25, pair_right + 1.0, pair_straps["source"] + 0.25)
     for (net, x), (low, high) in zip(gates.items(), (bars["a"], bars["b"])):

@@ -101,7 +101,7 @@ the corners and samples of each row, from `signoff run signoff/phase_rotator.tom
 | Command | What it does |
 |---|---|
 | `make main` | builds the sequencer netlist and runs the rotate testbench at the typical corner and 1.0 GHz, printing its figures (about 2 minutes) |
-| `make test` | builds everything, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | builds everything, runs the unit tests (which include tools/implant_check.py on every drawn layout), and runs `signoff run` on every configuration in `signoff/` |
 | `make -j 8 dual-sweep` | runs the two-lane testbenches at ss_hot and ff_cold, the two-lane quadrature and amplitude with 20 mismatch samples at ff_cold, and the residue at ff_rc_low_hot, 1.4 GHz, and writes every row's figure with its limit to doc/records/dual_sweep.csv |
 | `make -j 8 codes-all` | runs every one of the 1020 codes on transistors at tt and 1.0 GHz in 16 chunks, runs the model at the same corner, and writes both to doc/records/codes_all_tt_1g0.csv (about 3.7 CPU hours, 33 minutes with `-j 8`) |
 | `python3 -m model errors BLOCKS --corner NAME [--word W] [--code C]` | phase and amplitude error of every code, or of the codes given, from the block runs that the model bench saved in its run folder (blocks.json) |
@@ -200,7 +200,7 @@ at ss_hot and ff_cold are in the datasheet (Two lanes).
 | model/ | the Python model of the rotator, its block decks and its two command benches (model, agreement) |
 | records/ | the configuration of `make codes-all`, whose decks tools/codes_all.py writes |
 | signoff/ | the sign-off configurations of the macro and of the two-lane macro, the configurations of the drawn blocks, the locked limits and the pending list |
-| tools/ | the netlist writer for the sequencer, the writer of the codes-all decks and table, the writer of the two-lane sweep record, and the writers of the results table and the datasheet plots |
+| tools/ | the netlist writer for the sequencer, the writer of the codes-all decks and table, the writer of the two-lane sweep record, the writers of the results table and the datasheet plots, and the implant check of the drawn layouts |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | datasheet, design notes and the design review; doc/plots is written by tools/plots.py and `make layout`, doc/records by `make codes-all` and `make dual-sweep` |
 
