@@ -5,7 +5,8 @@ Usage: python3 tools/implant_check.py GDS [GDS ...]
 
 The kit's rules want every diffusion and tap under one of the two implants; the sign-off's drc
 check passed a layout with taps under neither. Each miss prints as its cell, the centre of the bare
-region in um and its size; the exit status is 1 for any miss and 2 for a file that can't be read.
+region in um and its size, and the exit status is 1. A file that is missing or garbled, or that
+holds no cell or a cell with no diffusion, stops the check with a message and exit status 1.
 """
 
 import sys
@@ -55,7 +56,8 @@ def main(paths):
         for cell, x, y, width, height in misses:
             print(f"{path}: {cell}: diffusion or tap under no implant at ({x:.3f}, {y:.3f}), {width:.3f} x {height:.3f} um")
         print(f"{path}: {len(misses)} bare")
-        status = status or (1 if misses else 0)
+        if misses:
+            status = 1
     return status
 
 
